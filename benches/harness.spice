@@ -1,0 +1,23 @@
+* SUPPLY AND INPUTS
+vdd VDD 0 {vdd}
+vpd pd_src 0 pwl(0 {vdd} {pd_fall} {vdd} {pd_fall+200p} 0 {pd_rise} 0 {pd_rise+200p} {vdd})
+rpd pd_src PD 1k
+vtune tune_src 0 {vtune}
+rtune tune_src VTUNE 1k
+ctune VTUNE 0 1p
+vref ref_src 0 {vref}
+rref ref_src VREF 10k
+
+* MACRO AND OFF-CORE INDUCTORS
+xdut VDD 0 PD VTUNE VREF CLK_OUT CLK_OK TANK RES_A RES_B julbar
+xlt VDD TANK ind_q10 l=6n
+xl0 RES_A RES_B ind_q10 l=3.7n
+
+* LOADS
+xcload CLK_OUT 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xokload CLK_OK 0 0 VDD VDD CLK_OK_B sky130_fd_sc_hd__inv_1
+
+* START-UP KICK
+* Gaussian current into RES_B in 10 ps steps. ngspice devices are silent in transient, so this stands
+* in for the loop's own noise; kick_sigma comes from the .noise run of the loopgain bench at tt.
+ikick RES_B 0 dc 0 trrandom(2 10p 0 {kick_sigma} 0)

@@ -1,0 +1,85 @@
+# julbar_tune
+
+julbar_tune turns VTUNE into ITUNE, a current sourced out of a pmos into the loop's nmos diode. The
+loop mirrors ITUNE about 24 times into the common-gate stage, so the converter is built for a stable
+slope, a clean zero at VTUNE 0.2 V and low output noise.
+
+## Ports
+
+| Port | Direction | Use |
+|---|---|---|
+| VDD, VSS | supply | |
+| VTUNE | in | 0.2 to 1.2 V, 0.7 V at mid tune; 0 V to VDD does no harm |
+| IB_TUNE | in | 20 uA from julbar_bias into the nmos diode M1 |
+| SLEEP, SLEEP_B | in | sleep control and its complement |
+| ITUNE | out | about 0 uA at 0.2 V, 50 uA at 0.7 V, 100 uA at 1.2 V at tt |
+
+## Design
+
+IB_TUNE runs into M1, an nmos diode at a low current density, whose VGS (0.68 to 0.70 V over the
+corners) is the internal reference VREF. VREF drives three native nmos (nfet_03v3_nvt) that
+work as source followers.
+
+- M2 with R1 (27.5 kOhm) makes the unit current, (VREF - VGS)/R1 or about 18 uA at tt. M4 carries it
+  and, through the filter R3 and C1, sets the gate PTF of the output source M29 (six units) and of
+  M22, which feeds the tail line NX.
+- M27 follows VTUNE and M28 follows VREF. R8 (5.6 kOhm) between their sources carries
+  (VTUNE - VREF)/R8, and R9 (7.7 kOhm) is the only tail of M28. M25 is a current tail for M27 and
+  only keeps it conducting at VTUNE 0.2 V.
+- The drain of M27 goes straight to VDD, and the drain of M28 is the folding node FOLD. M29 sources
+  120 uA into FOLD, M28 takes its share and the cascode M30 passes the rest to ITUNE.
+
+So ITUNE = I(M29) - VREF'/R9 - (VREF' - VTUNE')/R8, where the primes are the native source voltages.
+Every term is a voltage over the same poly, so the slope is 1/R8 less the native VGS change, and the
+zero and the mid current move with the resistor corner rather than with the bias current. M27 needs
+no drain headroom, which is what lets the input reach 1.2 V at VDD 1.62 V (a first cut that took
+ITUNE from the drain of the input device could not, see the note on input headroom).
+
+M33 and R11 bias the cascode gate VC at about VDD - 1.3 V, so FOLD sits 0.5 V (ss) to 0.8 V (ff)
+below VDD and M29 and M30 both stay in saturation. C3 filters VC.
+
+## Noise filter and fast settle
+
+R3 (0.93 MOhm) and C1 (4 pF) filter the unit line at 42 kHz, so the noise of M2, R1, M4 and R2 does
+not reach M29. During a window after SLEEP falls (R6 and C2, about 180 ns at tt), an 8x replica of the
+unit branch (M7, M8, R4, M9, R5) drives PTF through a transmission gate, with 150 uA to slew C1 and
+the gate of M29. M3, in the source of M2, matches the replica's switch M8.
+
+## Sleep
+
+In sleep M26 opens the drain of M27, M3 and M8 open the native branches, PT, PTF and BOOST go to VDD,
+and NX, FOLD and DELAY go to VSS. A native nmos conducts at VGS of 0, so every native has either an
+open source or no VDS in sleep.
+
+## Results
+
+Schematic, `signoff sim` of benches/tuneconv.sp (julbar_bias for IB_TUNE, VTUNE through 10 kOhm, a
+W 20 um L 2 um nmos diode on ITUNE). settle_ns is SLEEP falling to ITUNE within 5% at VTUNE 0.7 V,
+itune_noise_pa is the ITUNE current noise at 1 MHz from .noise at VTUNE 0.7 V.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| itune_low_ua (0.2 V) | 1.17 | 0.00 | 9.69 |
+| itune_mid_ua (0.7 V) | 48.5 | 34.0 | 63.8 |
+| itune_high_ua (1.2 V) | 95.6 | 77.7 | 116.7 |
+| slope, uA/V | 94.4 | 77.7 | 107 |
+| bow at mid tune, uA | 0.14 | -4.8 | 0.59 |
+| settle_ns | 182 | 242 | 145 |
+| idd_ua at 0.7 V, ITUNE included | 238 | 187 | 302 |
+| idd_sleep_ua | 0.0003 | 0.00002 | 0.068 |
+| itune_noise_pa | 4.58 | 3.88 | 5.38 |
+
+At ss the zero moves up to about 0.35 V, which is where the bow comes from. Crossings, same bench:
+ss at 85 C gave 1.6, 41.0 and 79.8 uA with settle_ns 254, ff at 1.62 V gave 7.3, 58.9 and 109.6 uA,
+ff at -40 C gave 0.0, 56.3 and 114.7 uA.
+
+VTUNE from 0 to VDD, scratch DC sweep on the schematic: ITUNE is monotonic and saturates near 110 uA
+at tt, and VTUNE draws no current. The output holds its current within 2% up to 1.0 V at ss.
+
+## Open points
+
+- ITUNE noise is 4.6 pA/rtHz at tt against about 3.3 pA/rtHz for -128 dBc/Hz through the loop. The
+  largest terms are the thermal noise of M1 (VREF) into M28, R10 and M29, then R3 and the pair
+  resistors.
+- Mid-tune current spreads -30% and +31% over the corners, mostly through the poly sheet resistance
+  and the native VGS.
