@@ -18,6 +18,7 @@ xcload CLK_OUT 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xokload CLK_OK 0 0 VDD VDD CLK_OK_B sky130_fd_sc_hd__inv_1
 
 * START-UP KICK
-* Gaussian current into RES_B in 10 ps steps. ngspice devices are silent in transient, so this stands
-* in for the loop's own noise; kick_sigma comes from the .noise run of the loopgain bench at tt.
-ikick RES_B 0 dc 0 trrandom(2 10p 0 {kick_sigma} 0)
+* Gaussian current into RES_B, held for 200 ps a sample. ngspice devices are silent in transient, so
+* this stands in for the loop's own noise; kick_sigma comes from the .noise run of the loopgain bench.
+* A shorter hold puts a breakpoint every few steps and doubles the run time.
+ikick RES_B 0 dc 0 trrandom(2 200p 0 {kick_sigma} 0)

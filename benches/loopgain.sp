@@ -4,7 +4,7 @@ Julbar open loop at RES_B, motional and static resonator, VTUNE 0.2 and 1.2 V
 .include $ROOT/spice/fbar_static.spice
 .include $ROOT/spice/ind_q10.spice
 .option num_threads=1
-.param vtune=0.2 vref=1.2
+.param vtune=0.7 vref=1.2
 
 vdd VDD 0 {vdd}
 vsleep SLEEP 0 0
@@ -46,6 +46,24 @@ xcy_s Y_s 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ac lin 4501 0.5g 5g
 .control
+* KICK SIZE
+* Noise at the far end of the motional resonator at fs, taken as a current into the loop's RES_B
+* impedance. The transient kick holds each Gaussian sample for 200 ps, so its one-sided density at
+* fs is sigma * sqrt(2 hold) * sinc(fs hold).
+noise v(X_m) vinj_m lin 3 2.1495g 2.1515g
+setplot noise1
+let noise_x = onoise_spectrum[1]
+set noise_keep = "$&noise_x"
+ac lin 3 2.1495g 2.1515g
+let z_in = abs(1/i(vinj_m)[1])
+let noise_x_nv = $noise_keep*1e9
+let hold = 200e-12
+let phase = pi*2.1505e9*hold
+let kick_sigma_ua = $noise_keep/z_in/(sqrt(2*hold)*sin(phase)/phase)*1e6
+echo "noise_x_nv = $&noise_x_nv"
+echo "kick_sigma_ua = $&kick_sigma_ua"
+
+setplot const
 set gain_names = ( low high )
 let point = 0
 let static_all = vector(2)
@@ -61,8 +79,8 @@ foreach vt 0.2 1.2
   meas ac f_zero when im_m=0 from=2.12g to=2.18g
   meas ac gain_zero find re_m at=$&f_zero
   meas ac static_peak max re_s
-  let name_index = point + 1
-  set tag = $gain_names[$&name_index]
+  let idx = point + 1
+  set tag = $gain_names[$&idx]
   let f_zero_mhz = f_zero/1e6
   echo "mot_gain_$tag = $&gain_zero"
   echo "mot_f_zero_mhz_$tag = $&f_zero_mhz"
@@ -76,20 +94,5 @@ setplot const
 let static_gain_max = maximum(static_all)
 echo "static_gain_max = $&static_gain_max"
 
-* KICK SIZE
-* Noise at the far end of the motional resonator at fs, as a current into the loop's RES_B
-* impedance, spread over the 10 ps steps of the transient kick (50 GHz noise bandwidth).
-alterparam vtune=0.7
-reset
-noise v(X_m) vinj_m lin 3 2.1495g 2.1515g
-setplot noise1
-let noise_x = onoise_spectrum[1]
-set noise_keep = "$&noise_x"
-ac lin 3 2.1495g 2.1515g
-let z_in = abs(1/i(vinj_m)[1])
-let noise_x_nv = $noise_keep*1e9
-let kick_sigma_ua = $noise_keep/z_in*sqrt(5e10)*1e6
-echo "noise_x_nv = $&noise_x_nv"
-echo "kick_sigma_ua = $&kick_sigma_ua"
 .endc
 .end

@@ -6,14 +6,15 @@ Julbar with the motional branch removed, VTUNE 1.2 V
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/benches/harness.spice
 .option num_threads=1
-.param vtune=1.2 vref=1.2 kick_sigma=4u pd_fall=100n pd_rise=1
+.param vtune=1.2 vref=1.2 kick_sigma=3.9u pd_fall=100n pd_rise=1
 
 xres RES_A RES_B fbar_static
 
 * A second kick, 100 times the noise, gives any static-path mode a large start.
 ibump RES_B 0 pwl(0 0 600n 0 600.05n 400u 600.1n 0)
 
-.tran 5p 1.5u 0 5p
+.save v(TANK) v(CLK_OK) v(xdut.DET)
+.tran 10p 1.5u 0 10p
 .control
 run
 meas tran tank_max max v(TANK) from=1.45u to=1.5u

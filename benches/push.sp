@@ -6,12 +6,12 @@ Julbar supply pushing at VTUNE 0.7 V, VDD 1.62 and 1.98 V
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/benches/harness.spice
 .option num_threads=1
-.param vtune=0.7 vref=1.2 kick_sigma=4u pd_fall=100n pd_rise=1
+.param vtune=0.7 vref=1.2 kick_sigma=3.9u pd_fall=100n pd_rise=1
 
 xres RES_A RES_B fbar_mbvd
 
 .save v(PD) v(CLK_OK) v(CLK_OUT) v(TANK) v(VDD) i(vdd)
-.tran 5p 2u 0 5p
+.tran 10p 2u 0 10p
 .control
 let freq = vector(2)
 let supply = vector(2)

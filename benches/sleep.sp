@@ -6,11 +6,12 @@ Julbar entering sleep from oscillation, supply current asleep
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/benches/harness.spice
 .option num_threads=1
-.param vtune=0.7 vref=1.2 kick_sigma=4u pd_fall=100n pd_rise=1.6u
+.param vtune=0.7 vref=1.2 kick_sigma=3.9u pd_fall=100n pd_rise=1.6u
 
 xres RES_A RES_B fbar_mbvd
 xoutload CLK_OUT 0 0 VDD VDD CLK_OUT_B sky130_fd_sc_hd__inv_1
 
+.save v(PD) v(CLK_OK) v(CLK_OUT) v(VDD) v(xdut.SLEEP) i(vdd)
 .tran 10p 6.6u 0 10p
 .control
 run

@@ -6,12 +6,12 @@ Julbar tuning by the common-gate current, VTUNE 0.2, 0.7 and 1.2 V
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/benches/harness.spice
 .option num_threads=1
-.param vtune=0.7 vref=1.2 kick_sigma=4u pd_fall=100n pd_rise=1
+.param vtune=0.7 vref=1.2 kick_sigma=3.9u pd_fall=100n pd_rise=1
 
 xres RES_A RES_B fbar_mbvd
 
 .save v(PD) v(CLK_OK) v(CLK_OUT) v(TANK) v(VDD) i(vdd)
-.tran 5p 2.4u 0 5p
+.tran 10p 2.4u 0 10p
 .control
 let freq = vector(3)
 let vpp = vector(3)
@@ -40,8 +40,8 @@ foreach vt 0.2 0.7 1.2
   let power_point = -idd_avg*v(VDD)[0]*1e3
   let t_ok_point = (t_ok - t_pd)*1e6
   let amp_err_point = abs(20*log10((early_max - early_min)/(final_max - final_min)))
-  let name_index = point + 1
-  set tag = $tune_names[$&name_index]
+  let idx = point + 1
+  set tag = $tune_names[$&idx]
   echo "f_mhz_$tag = $&f_point"
   echo "vpp_mv_$tag = $&vpp_point"
   echo "power_mw_$tag = $&power_point"
