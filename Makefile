@@ -43,7 +43,7 @@ signoff: all
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 pytest:
-	@if ls tests/test_*.py >/dev/null 2>&1; then python3 -m pytest -q tests; else echo "no pytest cases yet"; fi
+	python3 -m pytest -q tests
 
 test: all pytest signoff
 

@@ -1,15 +1,20 @@
-* SUPPLY AND INPUTS
-vdd VDD 0 {vdd}
-vpd pd_src 0 pwl(0 {vdd} {pd_fall} {vdd} {pd_fall+200p} 0 {pd_rise} 0 {pd_rise+200p} {vdd})
+.subckt julbar_bench VDD CLK_OUT CLK_OK TANK RES_A RES_B vsup={vdd} kick_sigma=3.9u
++ pd_fall=100n pd_rise=1 pd_fall2=2
++ vtune=0.7 vtune2={vtune} vtune3={vtune} tune_step=1 tune_step2=2
+
+* INPUTS
+vpd pd_src 0 pwl(0 {vsup} {pd_fall} {vsup} {pd_fall+200p} 0 {pd_rise} 0 {pd_rise+200p} {vsup}
++ {pd_fall2} {vsup} {pd_fall2+200p} 0)
 rpd pd_src PD 1k
-vtune tune_src 0 {vtune}
+vtune tune_src 0 pwl(0 {vtune} {tune_step} {vtune} {tune_step+20n} {vtune2} {tune_step2} {vtune2}
++ {tune_step2+20n} {vtune3})
 rtune tune_src VTUNE 1k
 ctune VTUNE 0 1p
-vref ref_src 0 {vref}
+vref ref_src 0 1.2
 rref ref_src VREF 10k
 
 * MACRO AND OFF-CORE INDUCTORS
-xdut VDD 0 PD VTUNE VREF CLK_OUT CLK_OK TANK RES_A RES_B julbar
+xdut VDD 0 PD VTUNE VREF CLK_OUT CLK_OK TANK RES_A RES_B julbar vsup={vsup}
 xlt VDD TANK ind_q10 l=6n
 xl0 RES_A RES_B ind_q10 l=3.7n
 
@@ -19,6 +24,7 @@ xokload CLK_OK 0 0 VDD VDD CLK_OK_B sky130_fd_sc_hd__inv_1
 
 * START-UP KICK
 * Gaussian current into RES_B, held for 200 ps a sample. ngspice devices are silent in transient, so
-* this stands in for the loop's own noise; kick_sigma comes from the .noise run of the loopgain bench.
+* this stands in for the loop's own noise. kick_sigma is the loopgain bench's kick_sigma_ua at tt.
 * A shorter hold puts a breakpoint every few steps and doubles the run time.
 ikick RES_B 0 dc 0 trrandom(2 200p 0 {kick_sigma} 0)
+.ends julbar_bench

@@ -6,24 +6,23 @@ Julbar with the motional branch removed, VTUNE 1.2 V
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/benches/harness.spice
 .option num_threads=1
-.param vtune=1.2 vref=1.2 kick_sigma=3.9u pd_fall=100n pd_rise=1
 
+vdd VDD 0 {vdd}
+xbench VDD CLK_OUT CLK_OK TANK RES_A RES_B julbar_bench vtune=1.2
 xres RES_A RES_B fbar_static
 
-* A second kick, 100 times the noise, gives any static-path mode a large start.
+* A bump 100 times the kick gives any static-path mode a large start.
 ibump RES_B 0 pwl(0 0 600n 0 600.05n 400u 600.1n 0)
 
-.save v(TANK) v(CLK_OK) v(xdut.DET)
+.save v(TANK) v(CLK_OK) v(xbench.xdut.DET)
 .tran 10p 1.5u 0 10p
 .control
 run
 meas tran tank_max max v(TANK) from=1.45u to=1.5u
 meas tran tank_min min v(TANK) from=1.45u to=1.5u
-meas tran det_v find v(xdut.DET) at=1.5u
-meas tran clk_ok_v find v(CLK_OK) at=1.5u
 let tank_vpp_mv = (tank_max - tank_min)*1e3
+meas tran det_v find v(xbench.xdut.DET) at=1.5u
+meas tran clk_ok_v find v(CLK_OK) at=1.5u
 echo "tank_vpp_mv = $&tank_vpp_mv"
-echo "det_v = $&det_v"
-echo "clk_ok_v = $&clk_ok_v"
 .endc
 .end

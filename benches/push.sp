@@ -6,33 +6,31 @@ Julbar supply pushing at VTUNE 0.7 V, VDD 1.62 and 1.98 V
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/benches/harness.spice
 .option num_threads=1
-.param vtune=0.7 vref=1.2 kick_sigma=3.9u pd_fall=100n pd_rise=1
 
+* VDD steps from 1.62 to 1.98 V while the macro is awake, because the d_cosim logic does not survive
+* a reset. The logic's bridges stay at 1.8 V levels.
+vdd VDD 0 pwl(0 1.62 1.9u 1.62 2u 1.98)
+xbench VDD CLK_OUT CLK_OK TANK RES_A RES_B julbar_bench vtune=0.7 vsup=1.8
 xres RES_A RES_B fbar_mbvd
 
-.save v(PD) v(CLK_OK) v(CLK_OUT) v(TANK) v(VDD) i(vdd)
-.tran 10p 2u 0 10p
+.save v(CLK_OUT) v(CLK_OK)
+.tran 10p 2.6u 0 10p
 .control
-let freq = vector(2)
-let supply = vector(2)
-let point = 0
-foreach vs 1.62 1.98
-  alterparam vdd=$vs
-  reset
-  run
-  let vh = 0.5*v(VDD)[0]
-  meas tran t_first when v(CLK_OUT)=$&vh rise=1 td=1.85u
-  meas tran t_last when v(CLK_OUT)=$&vh rise=301 td=1.85u
-  let f_point = 300/(t_last - t_first)/1e6
-  echo "f_mhz_vdd_$&point = $&f_point"
-  set f_keep = "$&f_point"
-  setplot const
-  let freq[point] = $f_keep
-  let supply[point] = $vs
-  let point = point + 1
+run
+meas tran low_first when v(CLK_OUT)=0.81 rise=1 td=1.75u
+meas tran low_last when v(CLK_OUT)=0.81 rise=301 td=1.75u
+meas tran high_first when v(CLK_OUT)=0.99 rise=1 td=2.45u
+meas tran high_last when v(CLK_OUT)=0.99 rise=301 td=2.45u
+meas tran clk_ok_min min v(CLK_OK) from=1.75u to=2.6u
+let f_mhz_low = 300/(low_last - low_first)/1e6
+let f_mhz_high = 300/(high_last - high_first)/1e6
+let mhz_per_v = abs(f_mhz_high - f_mhz_low)/(1.98 - 1.62)
+if clk_ok_min > 0.81
+  echo "f_mhz_low = $&f_mhz_low"
+  echo "f_mhz_high = $&f_mhz_high"
+  echo "mhz_per_v = $&mhz_per_v"
+else
+  echo "no pushing figure: CLK_OK fell during the supply step"
 end
-setplot const
-let mhz_per_v = abs(freq[1] - freq[0])/(supply[1] - supply[0])
-echo "mhz_per_v = $&mhz_per_v"
 .endc
 .end

@@ -6,16 +6,17 @@ Julbar wake from power-down at VTUNE 0.7 V
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/benches/harness.spice
 .option num_threads=1
-.param vtune=0.7 vref=1.2 kick_sigma=3.9u pd_fall=100n pd_rise=1
 
+vdd VDD 0 {vdd}
+xbench VDD CLK_OUT CLK_OK TANK RES_A RES_B julbar_bench vtune=0.7
 xres RES_A RES_B fbar_mbvd
 
-.save v(PD) v(CLK_OK) v(CLK_OUT) v(TANK) v(VDD) i(vdd)
+.save v(xbench.PD) v(CLK_OK) v(CLK_OUT) v(TANK) v(VDD) i(vdd)
 .tran 10p 3u 0 10p
 .control
 run
 let vh = 0.5*v(VDD)[0]
-meas tran t_pd when v(PD)=$&vh fall=1
+meas tran t_pd when v(xbench.PD)=$&vh fall=1
 meas tran t_ok when v(CLK_OK)=$&vh rise=1
 let t_ok_us = (t_ok - t_pd)*1e6
 let t_early = t_ok + 5n

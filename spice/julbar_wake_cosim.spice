@@ -1,8 +1,8 @@
-.subckt julbar_wake VDD VSS PD DET CLK_DIV8 CLK_OK SLEEP
+.subckt julbar_wake VDD VSS PD DET CLK_DIV8 CLK_OK SLEEP vsup={vdd}
 
 * INPUT BRIDGES
 aadc [CLK_DIV8 PD DET] [clk_d pd_d det_d] julbar_wake_in
-.model julbar_wake_in adc_bridge (in_low={vdd/2} in_high={vdd/2}
+.model julbar_wake_in adc_bridge (in_low={vsup/2} in_high={vsup/2}
 + rise_delay=10p fall_delay=10p)
 
 * LOGIC
@@ -13,7 +13,7 @@ alogic [clk_d pd_d det_d] [ok_d sleep_d] julbar_wake_logic
 
 * OUTPUT BRIDGES
 adac [ok_d sleep_d] [ok_a sleep_a] julbar_wake_out
-.model julbar_wake_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2}
+.model julbar_wake_out dac_bridge (out_low=0 out_high={vsup} out_undef={vsup/2}
 + t_rise=10p t_fall=10p)
 
 * OUTPUT DRIVERS

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was read by reviewers who had only the specification and the plan, and who worked concrete
+cases through it by hand. A second reading added five cases (R1 to R5 below). Each case is listed with
+the fix taken and the run that covers it. "Not yet run" marks a run that belongs to a later part of the
+design (corners, mismatch, the drawn core, the model, the logic flow).
+
+Figures quoted here are from the schematic netlists at the typical corner (tt, 1.80 V, 27 C), made by
+``signoff sim signoff/julbar.toml BENCH --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and its state
+   * - 1
+     - Tune span at ff. The capacitor-low corner leaves the tank leading at fs, and the lead cancels the
+       reactance term of the span.
+     - high
+     - Tank phase at fs kept small by a large L_T and a MIM share under half of the tank capacitance.
+       The loop-alone runs showed the span is also limited by the common-gate stage limiting
+       (see the note on the tuning span), so the current ratio was widened to 0.7 to 2.7 mA.
+     - tune bench at tt: run, span below the row (see pending). ss, ff and the crossings: not yet run.
+   * - 2
+     - Mid-tune frequency at tt pulled down by the R_rest B/g term, against a 15 MHz window.
+     - high
+     - C_C (8 pF) and C_T set so that mid tune sits at fs.
+     - wake bench at tt: 2149.3 MHz, within the window. Other corners: not yet run.
+   * - 3
+     - Start-up and stability together. The loop must start at the weakest tune end and must not
+       oscillate through L0 and C0 at the strongest.
+     - high
+     - Tank Q raised to about 2.9 (see the note on the static path). The nomot bench carries the seeded
+       kick and a 400 uA bump.
+     - loopgain bench at tt: motional gain 1.42 at VTUNE 0.2 V, static gain 0.74 at 1.2 V (row at most
+       0.7, pending). nomot at tt: 3.5 mVpp, DET low. Other corners: not yet run.
+   * - 4
+     - One VREF cannot serve a plain peak detector at every corner.
+     - high
+     - Matched replica detector. The replica gate sits at VREF and the detector gate at 21/22 VREF, so the
+       threshold is an amplitude (about 145 mV peak at VREF 1.2 V).
+     - det bench at tt, ss and ff (139 to 152 mV). Wake at the crossings: not yet run.
+   * - 5
+     - d_cosim bridges at default levels leave the logic at X.
+     - high
+     - Bridges at VDD/2 and VDD with 10 ps delays, a real PD edge after t = 0.
+     - logic_cosim bench at 1.62, 1.8 and 1.98 V (the three corners): CLK_OK at 0 V asleep, at VDD after
+       34 divided edges.
+   * - 6
+     - Clock path leaks tens of uA in sleep and CLK_OUT floats.
+     - medium
+     - Divider header and output pull-downs, buffer feedback opened and input clamped, hvt headers.
+     - sleep bench at tt: run (see the results table). ff: not yet run.
+   * - 7
+     - PD rising leaves CLK_OK high over a runt.
+     - medium
+     - julbar_wake raises SLEEP only after clk_ok is low.
+     - sleep bench (sleep_sequence row) on the d_cosim view. The run on the synthesised netlist as
+       transistors: not yet built.
+   * - 8
+     - Model agreement fails when M_SF cuts off.
+     - medium
+     - M_SF carries 4.9 mA so that it takes the spare current.
+     - model bench: not yet built.
+   * - 9
+     - CPU time and step size.
+     - high
+     - Benches run at a 10 ps step (about 3 MHz low at 2.15 GHz), which no row compares tighter than
+       5 MHz. The model transient will run at 2 ps.
+     - One timed wake run at tt: 207 CPU seconds per simulated microsecond. Whole CI run: see the note on
+       simulation time.
+   * - 10
+     - Phase-noise convention 6 dB optimistic.
+     - medium
+     - Leeson's form as 2FkT/P with the flicker term.
+     - model and its pytest: not yet built.
+   * - 11
+     - Tail flicker noise reaches the carrier through the tuning slope.
+     - medium
+     - Every current-source output device in the loop and tune paths has L of 2 um.
+     - bias and tuneconv benches give the current noise at 1 MHz. The FM term in the model: not yet built.
+   * - R1
+     - The follower cannot carry the resonator current within 18 mW.
+     - high
+     - M_CG limited to 2.7 mA (0.7 mA base and up to 2.0 mA tune), M_SF at 4.9 mA, and no M_SF current
+       that falls with tune.
+     - tune bench at tt (power row), wake bench power at tt: 15.0 mW.
+   * - R2
+     - No bench uses the extracted core, so span and swing can pass on the schematic.
+     - high
+     - The tune bench must instantiate the extracted julbar_core at every corner and fail without it, and
+       julbar_core gets a configuration of kind analog with DRC and LVS.
+     - not yet built (the drawn core is pending).
+   * - R3
+     - CLK_OK is checked only at mid tune.
+     - high
+     - The tune bench measures the CLK_OK rise time and the amplitude error at VTUNE 0.2, 0.7 and 1.2 V. A
+       missing CLK_OK voids the run.
+     - rows wake_time_over_tune and wake_amplitude_over_tune at tt.
+   * - R4
+     - Phase noise leaves out FM from bias and tune-path noise.
+     - high
+     - The model adds K^2 S_I / (2 fm^2), with K from the tune slope and S_I from a .noise run of the total
+       M_CG bias current with julbar_bias and julbar_tune attached.
+     - not yet built (model). Block rows bias_loop_noise and tune_noise hold the sources meanwhile.
+   * - R5
+     - Error figures that can be negative have only an upper limit.
+     - medium
+     - amp_err_db and mhz_per_v are absolute values in the benches. f_err_mhz will be one in the model.
+     - wake, tune and push benches at tt. The model: not yet built.

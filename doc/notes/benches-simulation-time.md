@@ -1,0 +1,30 @@
+# Simulation time of the macro benches
+
+## What failed
+
+The first wake bench, with a 5 ps step and a start-up kick that drew a new Gaussian sample every
+10 ps, had not reached 1.5 us of simulated time after 13 CPU minutes. It also saved every node and
+grew to 3 GB.
+
+## Cause
+
+The kick source puts a breakpoint at every sample, and ngspice shortens the step after each one. A
+200 ns test of the macro took 100,000 time points (2 ps each) with the 10 ps kick, 40,000 without it
+at a 5 ps step, and 23,000 at a 10 ps step with the kick held for 200 ps.
+
+## Fix
+
+- The kick holds each sample for 200 ps. Its sigma is scaled so that its density at fs matches the
+  .noise figure of the loopgain bench (kick_sigma_ua).
+- The transient benches run at a 10 ps step. Trapezoidal integration then reads the carrier about
+  3 MHz low, which no row compares more tightly than 5 MHz. The model will run its own transient at
+  2 ps.
+- The sleep bench, which measures no frequency, runs at 20 ps.
+- Every macro bench saves only the nodes that its measures read.
+
+## Figures
+
+One timed run of the wake bench at tt (`signoff sim signoff/julbar.toml wake --corner tt`, 3 us at a
+10 ps step, about 220 transistors and the d_cosim logic) took 621 CPU seconds, or 207 CPU seconds for
+each simulated microsecond. The tune bench (5 us) took about 20 CPU minutes at tt. The wall time of the
+whole CI run is recorded in the CI note.
