@@ -6,8 +6,9 @@ cases through it by hand. A second reading added five cases (R1 to R5 below). Ea
 the fix taken and the run that covers it. "Not yet run" marks a run that belongs to a later part of the
 design (corners, mismatch, the drawn core, the model, the logic flow).
 
-Figures quoted here are from the schematic netlists at the typical corner (tt, 1.80 V, 27 C), made by
-``signoff sim signoff/julbar.toml BENCH --corner tt``.
+Figures quoted here are from the schematic netlists, made by
+``signoff sim signoff/julbar.toml BENCH --corner CORNER`` at tt (1.80 V, 27 C), ss (1.62 V, -40 C,
+passives high) and ff (1.98 V, 85 C, passives low).
 
 .. list-table::
    :header-rows: 1
@@ -25,20 +26,23 @@ Figures quoted here are from the schematic netlists at the typical corner (tt, 1
      - Tank phase at fs kept small by a large L_T and a MIM share under half of the tank capacitance.
        The loop-alone runs showed the span is also limited by the common-gate stage limiting
        (see the note on the tuning span), so the current ratio was widened to 0.7 to 2.7 mA.
-     - tune bench at tt: run, span below the row (see pending). ss, ff and the crossings: not yet run.
+     - tune bench: 11.1 MHz at tt and 8.9 MHz at ff. At ss the loop does not start at VTUNE 0.2 V
+       (pending). Crossings and a C_T sweep in the model: not yet run.
    * - 2
      - Mid-tune frequency at tt pulled down by the R_rest B/g term, against a 15 MHz window.
      - high
      - C_C (8 pF) and C_T set so that mid tune sits at fs.
-     - wake bench at tt: 2149.3 MHz, within the window. Other corners: not yet run.
+     - wake bench: 2149.3 MHz at tt, within the 15 MHz window. 2122.5 MHz at ss and 2170.4 MHz at ff,
+       within the 50 MHz row.
    * - 3
      - Start-up and stability together. The loop must start at the weakest tune end and must not
        oscillate through L0 and C0 at the strongest.
      - high
      - Tank Q raised to about 2.9 (see the note on the static path). The nomot bench carries the seeded
        kick and a 400 uA bump.
-     - loopgain bench at tt: motional gain 1.42 at VTUNE 0.2 V, static gain 0.74 at 1.2 V (row at most
-       0.7, pending). nomot at tt: 3.5 mVpp, DET low. Other corners: not yet run.
+     - loopgain bench: motional gain at VTUNE 0.2 V of 1.42 (tt), 0.94 (ss, pending) and 1.68 (ff).
+       Static gain at 1.2 V of 0.74, 0.72 and 0.78 (row at most 0.7, pending). nomot at tt, ss and ff:
+       under 4 mVpp on TANK and DET low.
    * - 4
      - One VREF cannot serve a plain peak detector at every corner.
      - high
@@ -55,7 +59,8 @@ Figures quoted here are from the schematic netlists at the typical corner (tt, 1
      - Clock path leaks tens of uA in sleep and CLK_OUT floats.
      - medium
      - Divider header and output pull-downs, buffer feedback opened and input clamped, hvt headers.
-     - sleep bench at tt: run (see the results table). ff: not yet run.
+     - sleep bench: 0.007 uA at tt and 0.34 uA at ff, without the logic's leakage (the synthesised
+       netlist as transistors is not built yet).
    * - 7
      - PD rising leaves CLK_OK high over a runt.
      - medium
@@ -89,7 +94,7 @@ Figures quoted here are from the schematic netlists at the typical corner (tt, 1
      - high
      - M_CG limited to 2.7 mA (0.7 mA base and up to 2.0 mA tune), M_SF at 4.9 mA, and no M_SF current
        that falls with tune.
-     - tune bench at tt (power row), wake bench power at tt: 15.0 mW.
+     - tune bench at tt: 16.7 mW at VTUNE 1.2 V, against 18 mW.
    * - R2
      - No bench uses the extracted core, so span and swing can pass on the schematic.
      - high
@@ -101,7 +106,8 @@ Figures quoted here are from the schematic netlists at the typical corner (tt, 1
      - high
      - The tune bench measures the CLK_OK rise time and the amplitude error at VTUNE 0.2, 0.7 and 1.2 V. A
        missing CLK_OK voids the run.
-     - rows wake_time_over_tune and wake_amplitude_over_tune at tt.
+     - rows wake_time_over_tune and wake_amplitude_over_tune: met at tt and ff, missed at ss where the
+       loop does not start at VTUNE 0.2 V (pending). Row clk_ok_held_while_tuning.
    * - R4
      - Phase noise leaves out FM from bias and tune-path noise.
      - high

@@ -1,19 +1,9 @@
 import sys
-from schgen import write
+from schgen import c, m, r, write
 
 N, P = 'nfet_01v8', 'pfet_01v8'
 NL, PL = 'nfet_01v8_lvt', 'pfet_01v8_lvt'
 RU = 46        # unit degeneration resistor length, W=1: about 15 kOhm
-def m(name, model, d, g, s, b, W, L, nf=1, note=''):
-    if model.startswith('n'):
-        nets = [d, g, s, b]
-    else:
-        nets = [s, g, d, b]
-    return (name, 'mos', model, nets, dict(W=W, L=L, nf=nf), note)
-def r(name, p, mm, W, L, note=''):
-    return (name, 'res', 'res', [p, mm, 'VSS'], dict(W=W, L=L), note)
-def c(name, top, bot, W, L, note=''):
-    return (name, 'cap', 'cap', [top, bot], dict(W=W, L=L), note)
 
 ports = [('io', 'VDD'), ('io', 'VSS'), ('in', 'SLEEP'), ('in', 'SLEEP_B'),
          ('out', 'IB_LOOP'), ('out', 'IB_TUNE'), ('out', 'IB_DET'), ('out', 'IB_CMP')]

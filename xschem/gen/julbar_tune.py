@@ -1,16 +1,9 @@
 import sys
-from schgen import write
+from schgen import c, m, r, write
 
 N, P = 'nfet_01v8', 'pfet_01v8'
 NL, PL, NAT = 'nfet_01v8_lvt', 'pfet_01v8_lvt', 'nfet_03v3_nvt'
 RU = 46
-def m(name, model, d, g, s, b, W, L, nf=1, note=''):
-    nets = [s, g, d, b] if model.startswith('p') else [d, g, s, b]
-    return (name, 'mos', model, nets, dict(W=W, L=L, nf=nf), note)
-def r(name, p, mm, W, L, note=''):
-    return (name, 'res', 'res', [p, mm, 'VSS'], dict(W=W, L=L), note)
-def c(name, top, bot, W, L, note=''):
-    return (name, 'cap', 'cap', [top, bot], dict(W=W, L=L), note)
 
 ports = [('io', 'VDD'), ('io', 'VSS'), ('in', 'VTUNE'), ('in', 'IB_TUNE'),
          ('in', 'SLEEP'), ('in', 'SLEEP_B'), ('out', 'ITUNE')]

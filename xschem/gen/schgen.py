@@ -13,6 +13,19 @@ PINS = {
     'cap':  [('c0', 0, -30, 1), ('c1', 0, 30, 1)],
 }
 
+def m(name, model, d, g, s, b, W, L, nf=1, note=''):
+    nets = [s, g, d, b] if model.startswith('p') else [d, g, s, b]
+    return (name, 'mos', model, nets, dict(W=W, L=L, nf=nf), note)
+
+
+def r(name, p, mm, W, L, note=''):
+    return (name, 'res', 'res', [p, mm, 'VSS'], dict(W=W, L=L), note)
+
+
+def c(name, top, bot, W, L, note=''):
+    return (name, 'cap', 'cap', [top, bot], dict(W=W, L=L), note)
+
+
 def write(path, ports, sections, columns=4, dx=520, dy=230):
     out = ['v {xschem version=3.4.5 file_version=1.2}', 'G {}', 'K {}', 'V {}', 'S {}', 'E {}']
     y = -40 * len(ports) - 200

@@ -67,7 +67,21 @@ reads the carrier about 3 MHz low. Nothing here comes from an extracted layout o
 | motional_loop_gain | at least 1.3 | 1.42 (VTUNE 0.2 V) | loopgain |
 | static_loop_gain | at most 0.7 | 0.74 (VTUNE 1.2 V), missed | loopgain |
 
-The frequency falls as VTUNE rises, by about 11 MHz/V at tt. The whole list of rows, with the slow
+The frequency falls as VTUNE rises, by about 11 MHz/V at tt. The same benches at the slow corner
+(ss, 1.62 V, -40 C, passives high) and the fast corner (ff, 1.98 V, 85 C, passives low) give:
+
+| Figure | ss | ff |
+|---|---|---|
+| wake time at VTUNE 0.7 V | 1.26 us | 0.62 us |
+| frequency at VTUNE 0.7 V | 2122.5 MHz | 2170.4 MHz |
+| tune span | no start at VTUNE 0.2 V | 8.9 MHz |
+| motional loop gain at VTUNE 0.2 V | 0.94 | 1.68 |
+| static loop gain at VTUNE 1.2 V | 0.72 | 0.78 |
+| sleep current | 0.004 uA | 0.34 uA |
+| pushing | 5.3 MHz/V | 10.4 MHz/V |
+
+At ss the bias current falls by 37% and the loop does not start at the low tune end. Closing the
+slow corner and the static-path gain is the next step of the design. The whole list of rows, with the slow
 and fast corners, is in the sign-off report, and every row not met yet is in `signoff/pending` with
 its best figure and reason.
 
