@@ -26,5 +26,9 @@ at a 5 ps step, and 23,000 at a 10 ps step with the kick held for 200 ps.
 
 One timed run of the wake bench at tt (`signoff sim signoff/julbar.toml wake --corner tt`, 3 us at a
 10 ps step, about 220 transistors and the d_cosim logic) took 621 CPU seconds, or 207 CPU seconds for
-each simulated microsecond. The tune bench (5 us) took about 20 CPU minutes at tt. The wall time of the
-whole CI run is recorded in the CI note.
+each simulated microsecond. The tune bench (5 us) took about 20 CPU minutes at tt.
+
+The whole CI run (`bash .ci/run` in a fresh clone, with an empty HOME, on the 8-core machine of this
+workplace) took 24 min 13 s of wall time and 148 CPU minutes. Most of it is the macro benches at the
+three corners, which signoff runs side by side. On a 2-core machine the same run would take about 75
+minutes, so the corner and mismatch benches still to come need the same care with their length.
