@@ -12,7 +12,7 @@ CORNER ?= tt
 
 .PHONY: all netlists logic sim test signoff pytest clean
 
-all: netlists logic
+all: netlists logic layout
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -30,6 +30,8 @@ logic: build/wake/julbar_wake.vvp
 build/wake/julbar_wake.vvp: rtl/julbar_wake.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+include layout/layout.mk
 
 # SIMULATION
 sim: all

@@ -1,13 +1,15 @@
 .subckt julbar_bench VDD CLK_OUT CLK_OK TANK RES_A RES_B vsup={vdd} kick_sigma=3.9u
 + pd_fall=100n pd_rise=1 pd_fall2=2
-+ vtune=0.7 vtune2={vtune} vtune3={vtune} tune_step=1 tune_step2=2
++ vtune=0.7 vtune2={vtune} vtune3={vtune} vtune4={vtune} vtune5={vtune} vtune6={vtune}
++ tune_step=1 tune_step2=2 tune_step3=3 tune_step4=4 tune_step5=5
 
 * INPUTS
 vpd pd_src 0 pwl(0 {vsup} {pd_fall} {vsup} {pd_fall+200p} 0 {pd_rise} 0 {pd_rise+200p} {vsup}
 + {pd_fall2} {vsup} {pd_fall2+200p} 0)
 rpd pd_src PD 1k
 vtune tune_src 0 pwl(0 {vtune} {tune_step} {vtune} {tune_step+20n} {vtune2} {tune_step2} {vtune2}
-+ {tune_step2+20n} {vtune3})
++ {tune_step2+20n} {vtune3} {tune_step3} {vtune3} {tune_step3+20n} {vtune4} {tune_step4} {vtune4}
++ {tune_step4+20n} {vtune5} {tune_step5} {vtune5} {tune_step5+20n} {vtune6})
 rtune tune_src VTUNE 1k
 ctune VTUNE 0 1p
 vref ref_src 0 1.2

@@ -7,26 +7,40 @@ Julbar tuning by the common-gate current, VTUNE 0.2, 0.7 and 1.2 V
 .include $ROOT/benches/harness.spice
 .option num_threads=1
 
-* The macro wakes at VTUNE 0.2 V, is tuned to 0.7 and 1.2 V while awake, then sleeps and wakes again
-* at 1.2 V. The d_cosim logic does not survive a reset, so the points share one transient.
+* The macro wakes at VTUNE 0.2 V and is tuned to 0.7 and 1.2 V while awake. VTUNE then slips to
+* 0 V, outside its range, and returns to 1.2 V while the macro sleeps and wakes again.
+* The d_cosim logic does not survive a reset, so every point shares one transient.
 vdd VDD 0 {vdd}
 xbench VDD CLK_OUT CLK_OK TANK RES_A RES_B julbar_bench
-+ vtune=0.2 vtune2=0.7 vtune3=1.2 tune_step=1.9u tune_step2=2.6u pd_rise=3.3u pd_fall2=3.6u
++ vtune=0.2 vtune2=0.7 vtune3=1.2 vtune4=0 vtune5=1.2
++ tune_step=1.4u tune_step2=2.1u tune_step3=2.8u tune_step4=3.05u
++ pd_rise=3.05u pd_fall2=3.35u
 xres RES_A RES_B fbar_mbvd
 
-.save v(xbench.PD) v(CLK_OK) v(CLK_OUT) v(VDD) i(vdd)
-.tran 10p 5u 0 10p
+.save v(xbench.PD) v(CLK_OK) v(CLK_OUT) v(VDD) i(vdd) v(TANK) v(RES_A) v(xbench.xdut.DET)
++ v(xbench.xdut.xcore.VB_CG) v(xbench.xdut.xcore.xloop.CGS)
+.tran 10p 4.6u 0 10p
 .control
+* The run stops 30 ns after CLK_OK rises for the second time, or reaches 4.6 us and voids the run.
+stop when time > 3.45u
 run
+delete all
+stop when v(CLK_OK) > 0.75
+resume
+let t_stop = time[length(time)-1] + 30n
+delete all
+stop when time > $&t_stop
+resume
 let supply = v(VDD)[0]
 let vh = 0.5*supply
 
 * FREQUENCY, SWING AND POWER AT EACH POINT
 let freq = vector(3)
 let vpp = vector(3)
+let tank_pp = vector(3)
 let power = vector(3)
 let point = 0
-foreach window 1.75u 2.45u 3.15u
+foreach window 1.25u 1.95u 2.65u
   let start = $window
   let stop = start + 150n
   let swing_start = stop - 20n
@@ -34,11 +48,14 @@ foreach window 1.75u 2.45u 3.15u
   meas tran t_last when v(CLK_OUT)=$&vh rise=301 td=$&start
   meas tran out_max max v(CLK_OUT) from=$&swing_start to=$&stop
   meas tran out_min min v(CLK_OUT) from=$&swing_start to=$&stop
+  meas tran tank_max max v(TANK) from=$&swing_start to=$&stop
+  meas tran tank_min min v(TANK) from=$&swing_start to=$&stop
   meas tran idd_avg avg i(vdd) from=$&start to=$&stop
   let freq[point] = 300/(t_last - t_first)/1e6
   let vpp[point] = (out_max - out_min)*1e3
+  let tank_pp[point] = tank_max - tank_min
   let power[point] = -idd_avg*supply*1e3
-  unlet t_first t_last out_max out_min idd_avg
+  unlet t_first t_last out_max out_min tank_max tank_min idd_avg
   let point = point + 1
 end
 let f_mhz_low = freq[0]
@@ -49,7 +66,15 @@ let slope_mhz_per_v = freq[2] - freq[0]
 let vpp_min_mv = minimum(vpp)
 let power_max_mw = maximum(power)
 
+* SERIES RESONANCE INSIDE THE TUNE RANGE
+* Distance of fs (2150.6 MHz) from the nearer end of the span, negative when the span misses it.
+let fs_inside_mhz = 2150.6 - minimum(freq)
+if maximum(freq) - 2150.6 < fs_inside_mhz
+  let fs_inside_mhz = maximum(freq) - 2150.6
+end
+
 * WAKE AT BOTH TUNE ENDS
+* The amplitude error compares TANK over the 5 ns after CLK_OK with TANK settled at the same VTUNE.
 meas tran t_pd when v(xbench.PD)=$&vh fall=1
 meas tran t_pd2 when v(xbench.PD)=$&vh fall=2
 meas tran t_ok when v(CLK_OK)=$&vh rise=1
@@ -58,28 +83,65 @@ let t_ok_us_low = (t_ok - t_pd)*1e6
 let t_ok_us_high = (t_ok2 - t_pd2)*1e6
 let early_end = t_ok + 5n
 let early_end2 = t_ok2 + 5n
-meas tran early_max max v(CLK_OUT) from=$&t_ok to=$&early_end
-meas tran early_min min v(CLK_OUT) from=$&t_ok to=$&early_end
-meas tran early_max2 max v(CLK_OUT) from=$&t_ok2 to=$&early_end2
-meas tran early_min2 min v(CLK_OUT) from=$&t_ok2 to=$&early_end2
-meas tran final_max2 max v(CLK_OUT) from=4.98u to=5u
-meas tran final_min2 min v(CLK_OUT) from=4.98u to=5u
-let amp_err_db_low = abs(20*log10((early_max - early_min)/(vpp[0]*1e-3)))
-let amp_err_db_high = abs(20*log10((early_max2 - early_min2)/(final_max2 - final_min2)))
+meas tran early_max max v(TANK) from=$&t_ok to=$&early_end
+meas tran early_min min v(TANK) from=$&t_ok to=$&early_end
+meas tran early_max2 max v(TANK) from=$&t_ok2 to=$&early_end2
+meas tran early_min2 min v(TANK) from=$&t_ok2 to=$&early_end2
+let amp_err_db_low = abs(20*log10((early_max - early_min)/tank_pp[0]))
+let amp_err_db_high = abs(20*log10((early_max2 - early_min2)/tank_pp[2]))
+let t_ok_max_us = t_ok_us_low
 if t_ok_us_high > t_ok_us_low
   let t_ok_max_us = t_ok_us_high
-else
-  let t_ok_max_us = t_ok_us_low
 end
+let amp_err_max_db = amp_err_db_low
 if amp_err_db_high > amp_err_db_low
   let amp_err_max_db = amp_err_db_high
-else
-  let amp_err_max_db = amp_err_db_low
 end
+
+* DETECTOR MARGIN AT VTUNE 0.2 V
+* Settled TANK amplitude over the amplitude at which DET rose during the first wake.
+meas tran t_det when v(xbench.xdut.DET)=$&vh rise=1
+let det_start = t_det - 2n
+meas tran det_max max v(TANK) from=$&det_start to=$&t_det
+meas tran det_min min v(TANK) from=$&det_start to=$&t_det
+let det_margin_db = 20*log10(tank_pp[0]/(det_max - det_min))
+
+* DEVICE STRESS AND HEADROOM AT VTUNE 1.2 V
+* Largest junction voltages of M_CG (drain TANK, gate VB_CG, source CGS) and M_SF (drain VDD,
+* gate TANK, source RES_A) over the settled window.
+let stress_start = 2.78u
+let stress_end = 2.8u
+let vds_cg = v(TANK) - v(xbench.xdut.xcore.xloop.CGS)
+let vgs_cg = v(xbench.xdut.xcore.VB_CG) - v(xbench.xdut.xcore.xloop.CGS)
+let vgd_cg = v(xbench.xdut.xcore.VB_CG) - v(TANK)
+let vds_sf = v(VDD) - v(RES_A)
+let vgs_sf = v(TANK) - v(RES_A)
+let vgd_sf = v(TANK) - v(VDD)
+let stress_max_v = 0
+foreach node vds_cg vgs_cg vgd_cg vds_sf vgs_sf vgd_sf
+  meas tran node_max max $node from=$&stress_start to=$&stress_end
+  meas tran node_min min $node from=$&stress_start to=$&stress_end
+  if node_max > stress_max_v
+    let stress_max_v = node_max
+  end
+  if -node_min > stress_max_v
+    let stress_max_v = -node_min
+  end
+  unlet node_max node_min
+end
+meas tran res_a_min_v min v(RES_A) from=$&stress_start to=$&stress_end
+
+* TUNE INPUT OUTSIDE ITS RANGE
+* CLK_OK must hold and TANK must keep swinging with VTUNE at 0 V.
+meas tran clk_ok_slip_min min v(CLK_OK) from=2.8u to=3.05u
+meas tran slip0_max max v(TANK) from=2.95u to=3.05u
+meas tran slip0_min min v(TANK) from=2.95u to=3.05u
+let clk_ok_slip = clk_ok_slip_min/supply
+let slip_tank_vpp_mv = (slip0_max - slip0_min)*1e3
 
 * CLK_OK HELD WHILE TUNING
 let hold_start = t_ok + 10n
-meas tran clk_ok_hold_min min v(CLK_OK) from=$&hold_start to=3.3u
+meas tran clk_ok_hold_min min v(CLK_OK) from=$&hold_start to=2.8u
 let clk_ok_hold = clk_ok_hold_min/supply
 
 * A window in which CLK_OUT does not swing holds no carrier, and its crossings are noise.
@@ -90,6 +152,7 @@ if swing_margin > 0
   echo "f_mhz_high = $&f_mhz_high"
   echo "span_mhz = $&span_mhz"
   echo "slope_mhz_per_v = $&slope_mhz_per_v"
+  echo "fs_inside_mhz = $&fs_inside_mhz"
 else
   echo "no frequency figure: CLK_OUT does not swing in every tune window"
 end
@@ -101,6 +164,11 @@ echo "t_ok_max_us = $&t_ok_max_us"
 echo "amp_err_db_low = $&amp_err_db_low"
 echo "amp_err_db_high = $&amp_err_db_high"
 echo "amp_err_max_db = $&amp_err_max_db"
+echo "det_margin_db = $&det_margin_db"
+echo "stress_max_v = $&stress_max_v"
+echo "res_a_min_v = $&res_a_min_v"
+echo "clk_ok_slip = $&clk_ok_slip"
+echo "slip_tank_vpp_mv = $&slip_tank_vpp_mv"
 echo "clk_ok_hold = $&clk_ok_hold"
 .endc
 .end

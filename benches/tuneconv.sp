@@ -25,7 +25,7 @@ XDCMP ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=
 VTSRC vt_src 0 pwl(0 0.7 5u 0.7 5.01u 0.2 7u 0.2 7.01u 1.2) ac 1
 RTSRC vt_src vtune 10k
 
-XTUNE vddt 0 vtune ib_tune sleep sleep_b itune julbar_tune
+XTUNE vddt 0 vtune ib_tune sleep sleep_b itune fast ib_base julbar_tune
 
 * LOAD
 * nmos diode of the loop, through an ammeter
@@ -38,6 +38,10 @@ HSENSE sense 0 VMTUNE 1
 * estimated wire loads
 CW_IB_TUNE ib_tune 0 50f
 CW_VTUNE vtune 0 50f
+CW_FAST fast 0 10f
+
+* base reference into a copy of the loop's base diode
+XDBASE ib_base ib_base 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 CW_ITUNE itune 0 50f
 
 .control

@@ -15,6 +15,8 @@ C {iopin.sym} -600 -560 0 0 {name=p8 lab=NG_LOOP}
 C {iopin.sym} -600 -540 0 0 {name=p9 lab=NG_TUNE}
 C {iopin.sym} -600 -520 0 0 {name=p10 lab=VB_CG}
 C {iopin.sym} -600 -500 0 0 {name=p11 lab=PG_VB}
+C {ipin.sym} -600 -480 0 0 {name=p12 lab=FAST}
+C {ipin.sym} -600 -460 0 0 {name=p13 lab=IB_BASE}
 T {COMMON-GATE STAGE AND FOLLOWER} 0 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -600 0 0 {name=MCG L=0.15 W=60 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -65,34 +67,34 @@ C {lab_pin.sym} -20 -180 0 0 {name=l19 lab=IB_LOOP}
 C {lab_pin.sym} 20 -150 0 1 {name=l20 lab=VSS}
 C {lab_pin.sym} 20 -180 0 1 {name=l21 lab=VSS}
 T {reference diode, 100 uA} 60 -220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -180 0 0 {name=RFL W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -180 0 0 {name=RFL W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -210 0 0 {name=l22 lab=IB_LOOP}
 C {lab_pin.sym} 300 -150 0 0 {name=l23 lab=NG_LOOP}
 C {lab_pin.sym} 280 -180 0 0 {name=l24 lab=VSS}
-T {about 18k with CFL: 70 ns, trims bias noise above 2 MHz} 330 -200 0 0 0.15 0.15 {}
+T {about 4.5k: with CFL and the tail gates about 100 ns, so the tails settle before CLK_OK} 330 -200 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -180 0 0 {name=CFL model=cap_mim_m3_1 W=31.6 L=31.6 MF=2 spiceprefix=X}
 C {lab_pin.sym} 600 -210 0 0 {name=l25 lab=NG_LOOP}
 C {lab_pin.sym} 600 -150 0 0 {name=l26 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -180 0 0 {name=MTSF L=2 W=980 nf=98 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 900 -180 0 0 {name=MTSF L=2 W=1048 nf=131 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -210 0 1 {name=l27 lab=RES_A}
-C {lab_pin.sym} 880 -180 0 0 {name=l28 lab=NG_LOOP}
+C {lab_pin.sym} 880 -180 0 0 {name=l28 lab=IB_BASE}
 C {lab_pin.sym} 920 -150 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 920 -180 0 1 {name=l30 lab=VSS}
-T {follower tail, 49 x: 4.9 mA so it never cuts off; L 2u for flicker noise} 960 -220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -180 0 0 {name=MTB L=2 W=140 nf=14 mult=1
+T {follower tail, 131 x IB_BASE: 4.9 mA at tt so it never cuts off; L 2u for flicker noise} 960 -220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -180 0 0 {name=MTB L=2 W=216 nf=27 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -210 0 1 {name=l31 lab=CGS}
-C {lab_pin.sym} 1280 -180 0 0 {name=l32 lab=NG_LOOP}
+C {lab_pin.sym} 1280 -180 0 0 {name=l32 lab=IB_BASE}
 C {lab_pin.sym} 1320 -150 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 1320 -180 0 1 {name=l34 lab=VSS}
-T {I_BASE, 7 x: 0.7 mA, just enough to start at VTUNE 0.2 V} 1360 -220 0 0 0.15 0.15 {}
+T {I_BASE, 27 x IB_BASE: 1.0 mA at tt, 0.8 mA at ss where the loop must still start} 1360 -220 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MDT L=2 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -103,7 +105,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l36 lab=ITUNE}
 C {lab_pin.sym} 20 30 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l38 lab=VSS}
 T {tune diode, 0 to 100 uA} 60 -40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=RFT W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=RFT W=0.69 L=10 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -30 0 0 {name=l39 lab=ITUNE}
 C {lab_pin.sym} 300 30 0 0 {name=l40 lab=NG_TUNE}
 C {lab_pin.sym} 280 0 0 0 {name=l41 lab=VSS}
@@ -120,6 +122,36 @@ C {lab_pin.sym} 880 0 0 0 {name=l45 lab=NG_TUNE}
 C {lab_pin.sym} 920 30 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l47 lab=VSS}
 T {I_TUNE, 20 x: 0 to 2.0 mA, so M_CG spans 0.7 to 2.7 mA} 960 -40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -180 0 0 {name=MFL L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 -210 0 1 {name=l80a lab=IB_LOOP}
+C {lab_pin.sym} 1680 -180 0 0 {name=l80b lab=FAST}
+C {lab_pin.sym} 1720 -150 0 1 {name=l80c lab=NG_LOOP}
+C {lab_pin.sym} 1720 -180 0 1 {name=l80d lab=VSS}
+T {shorts RFL while FAST is high: tails settle with the diode, not the filter} 1740 -220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MFT L=0.15 W=4 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 1 {name=l81a lab=ITUNE}
+C {lab_pin.sym} 1280 0 0 0 {name=l81b lab=FAST}
+C {lab_pin.sym} 1320 30 0 1 {name=l81c lab=NG_TUNE}
+C {lab_pin.sym} 1320 0 0 1 {name=l81d lab=VSS}
+T {shorts RFT while FAST is high} 1340 -40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=MDB L=2 W=8 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
+model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 -30 0 1 {name=l90 lab=IB_BASE}
+C {lab_pin.sym} 1680 0 0 0 {name=l91 lab=IB_BASE}
+C {lab_pin.sym} 1720 30 0 1 {name=l92 lab=VSS}
+C {lab_pin.sym} 1720 0 0 1 {name=l93 lab=VSS}
+T {base diode, 37 uA from the tune block's unit current, which spreads less over corners than IB_LOOP} 1760 -40 0 0 0.15 0.15 {}
 T {GATE BIAS VB_CG} 0 140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MVN L=2 W=20 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

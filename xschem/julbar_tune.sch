@@ -4,14 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/gen/julbar_tune.py from its device table} -400 -540 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -480 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -400 -460 0 0 {name=p2 lab=VSS}
-C {ipin.sym} -400 -440 0 0 {name=p3 lab=VTUNE}
-C {ipin.sym} -400 -420 0 0 {name=p4 lab=IB_TUNE}
-C {ipin.sym} -400 -400 0 0 {name=p5 lab=SLEEP}
-C {ipin.sym} -400 -380 0 0 {name=p6 lab=SLEEP_B}
-C {opin.sym} -400 -360 0 0 {name=p7 lab=ITUNE}
+T {Typed out by xschem/gen/julbar_tune.py from its device table} -400 -620 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -560 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -540 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -520 0 0 {name=p3 lab=VTUNE}
+C {ipin.sym} -400 -500 0 0 {name=p4 lab=IB_TUNE}
+C {ipin.sym} -400 -480 0 0 {name=p5 lab=SLEEP}
+C {ipin.sym} -400 -460 0 0 {name=p6 lab=SLEEP_B}
+C {opin.sym} -400 -440 0 0 {name=p7 lab=ITUNE}
+C {opin.sym} -400 -420 0 0 {name=p8 lab=FAST}
+C {opin.sym} -400 -400 0 0 {name=p9 lab=IB_BASE}
 T {REFERENCE} -120 -110 0 0 0.5 0.5 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=3 W=24 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -306,58 +308,81 @@ C {lab_pin.sym} 0 3650 0 1 {name=l141 lab=SB}
 C {lab_pin.sym} 0 3710 0 1 {name=l142 lab=VSS}
 C {lab_pin.sym} -20 3680 0 0 {name=l143 lab=VSS}
 T {about 7.7k: 70 uA in M28 at mid tune} 90 3660 0 0 0.2 0.2 {}
-T {FOLDED OUTPUT} -120 4030 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4140 0 0 {name=M29 L=2 W=120 nf=24 mult=1
+T {BASE OUTPUT} -120 4030 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4140 0 0 {name=M34 L=2 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 4110 0 1 {name=l144 lab=SPF}
+C {lab_pin.sym} 20 4110 0 1 {name=l144 lab=SPBU}
 C {lab_pin.sym} -20 4140 0 0 {name=l145 lab=PTF}
-C {lab_pin.sym} 20 4170 0 1 {name=l146 lab=FOLD}
+C {lab_pin.sym} 20 4170 0 1 {name=l146 lab=IB_BASE}
 C {lab_pin.sym} 20 4140 0 1 {name=l147 lab=VDD}
-T {6 units: 120 uA, L 2u flicker} 90 4120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 520 4140 0 0 {name=R10 W=12 L=46 model=res_high_po spiceprefix=X mult=1}
+T {2 units: base reference of the loop, flatter than IB_LOOP} 90 4120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 4140 0 0 {name=R12 W=4 L=46 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 520 4110 0 1 {name=l148 lab=VDD}
-C {lab_pin.sym} 520 4170 0 1 {name=l149 lab=SPF}
+C {lab_pin.sym} 520 4170 0 1 {name=l149 lab=SPBU}
 C {lab_pin.sym} 500 4140 0 0 {name=l150 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 4140 0 0 {name=M30 L=0.5 W=40 nf=8 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1060 4110 0 1 {name=l151 lab=FOLD}
-C {lab_pin.sym} 1020 4140 0 0 {name=l152 lab=VC}
-C {lab_pin.sym} 1060 4170 0 1 {name=l153 lab=ITUNE}
-C {lab_pin.sym} 1060 4140 0 1 {name=l154 lab=VDD}
-T {cascode} 1130 4120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1560 4140 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1040 4140 0 0 {name=M35 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 4110 0 1 {name=l155 lab=FOLD}
-C {lab_pin.sym} 1540 4140 0 0 {name=l156 lab=SLEEP}
-C {lab_pin.sym} 1580 4170 0 1 {name=l157 lab=VSS}
-C {lab_pin.sym} 1580 4140 0 1 {name=l158 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 4370 0 0 {name=M32 L=2 W=4 nf=2 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 4340 0 1 {name=l159 lab=VC}
-C {lab_pin.sym} -20 4370 0 0 {name=l160 lab=NX}
-C {lab_pin.sym} 20 4400 0 1 {name=l161 lab=VSS}
-C {lab_pin.sym} 20 4370 0 1 {name=l162 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 4370 0 0 {name=M33 L=2 W=2 nf=1 mult=1
+C {lab_pin.sym} 1060 4110 0 1 {name=l151 lab=IB_BASE}
+C {lab_pin.sym} 1020 4140 0 0 {name=l152 lab=SLEEP}
+C {lab_pin.sym} 1060 4170 0 1 {name=l153 lab=VSS}
+C {lab_pin.sym} 1060 4140 0 1 {name=l154 lab=VSS}
+T {sinks the off leakage of M34 in sleep} 1130 4120 0 0 0.2 0.2 {}
+T {FOLDED OUTPUT} -120 4490 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 4600 0 0 {name=M29 L=2 W=120 nf=24 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 540 4340 0 1 {name=l163 lab=SPV}
-C {lab_pin.sym} 500 4370 0 0 {name=l164 lab=VC}
-C {lab_pin.sym} 540 4400 0 1 {name=l165 lab=VC}
-C {lab_pin.sym} 540 4370 0 1 {name=l166 lab=VDD}
-T {keeps FOLD near VDD - 0.5 V} 610 4350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1040 4370 0 0 {name=R11 W=1 L=7.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1040 4340 0 1 {name=l167 lab=VDD}
-C {lab_pin.sym} 1040 4400 0 1 {name=l168 lab=SPV}
-C {lab_pin.sym} 1020 4370 0 0 {name=l169 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 4370 0 0 {name=C3 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1560 4340 0 1 {name=l170 lab=VC}
-C {lab_pin.sym} 1560 4400 0 1 {name=l171 lab=VDD}
+C {lab_pin.sym} 20 4570 0 1 {name=l155 lab=SPF}
+C {lab_pin.sym} -20 4600 0 0 {name=l156 lab=PTF}
+C {lab_pin.sym} 20 4630 0 1 {name=l157 lab=FOLD}
+C {lab_pin.sym} 20 4600 0 1 {name=l158 lab=VDD}
+T {6 units: 120 uA, L 2u flicker} 90 4580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 4600 0 0 {name=R10 W=12 L=46 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 4570 0 1 {name=l159 lab=VDD}
+C {lab_pin.sym} 520 4630 0 1 {name=l160 lab=SPF}
+C {lab_pin.sym} 500 4600 0 0 {name=l161 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 4600 0 0 {name=M30 L=0.5 W=40 nf=8 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1060 4570 0 1 {name=l162 lab=FOLD}
+C {lab_pin.sym} 1020 4600 0 0 {name=l163 lab=VC}
+C {lab_pin.sym} 1060 4630 0 1 {name=l164 lab=ITUNE}
+C {lab_pin.sym} 1060 4600 0 1 {name=l165 lab=VDD}
+T {cascode} 1130 4580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 4600 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 4570 0 1 {name=l166 lab=FOLD}
+C {lab_pin.sym} 1540 4600 0 0 {name=l167 lab=SLEEP}
+C {lab_pin.sym} 1580 4630 0 1 {name=l168 lab=VSS}
+C {lab_pin.sym} 1580 4600 0 1 {name=l169 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 4830 0 0 {name=M32 L=2 W=4 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 4800 0 1 {name=l170 lab=VC}
+C {lab_pin.sym} -20 4830 0 0 {name=l171 lab=NX}
+C {lab_pin.sym} 20 4860 0 1 {name=l172 lab=VSS}
+C {lab_pin.sym} 20 4830 0 1 {name=l173 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 4830 0 0 {name=M33 L=2 W=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 540 4800 0 1 {name=l174 lab=SPV}
+C {lab_pin.sym} 500 4830 0 0 {name=l175 lab=VC}
+C {lab_pin.sym} 540 4860 0 1 {name=l176 lab=VC}
+C {lab_pin.sym} 540 4830 0 1 {name=l177 lab=VDD}
+T {keeps FOLD near VDD - 0.5 V} 610 4810 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 4830 0 0 {name=R11 W=1 L=7.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 4800 0 1 {name=l178 lab=VDD}
+C {lab_pin.sym} 1040 4860 0 1 {name=l179 lab=SPV}
+C {lab_pin.sym} 1020 4830 0 0 {name=l180 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 4830 0 0 {name=C3 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1560 4800 0 1 {name=l181 lab=VC}
+C {lab_pin.sym} 1560 4860 0 1 {name=l182 lab=VDD}

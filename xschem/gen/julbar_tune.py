@@ -6,7 +6,7 @@ NL, PL, NAT = 'nfet_01v8_lvt', 'pfet_01v8_lvt', 'nfet_03v3_nvt'
 RU = 46
 
 ports = [('io', 'VDD'), ('io', 'VSS'), ('in', 'VTUNE'), ('in', 'IB_TUNE'),
-         ('in', 'SLEEP'), ('in', 'SLEEP_B'), ('out', 'ITUNE')]
+         ('in', 'SLEEP'), ('in', 'SLEEP_B'), ('out', 'ITUNE'), ('out', 'FAST'), ('out', 'IB_BASE')]
 
 sections = [
  ('REFERENCE', [
@@ -59,6 +59,11 @@ sections = [
   m('M28', NAT, 'FOLD', 'IB_TUNE', 'SB', 'VSS', 80, 0.9, 4, 'matches M27'),
   r('R8', 'SA', 'SB', 1, 17.23, 'about 5.6k: 100 uA/V with M27, M28'),
   r('R9', 'SB', 'VSS', 1, 23.69, 'about 7.7k: 70 uA in M28 at mid tune'),
+ ]),
+ ('BASE OUTPUT', [
+  m('M34', PL, 'IB_BASE', 'PTF', 'SPBU', 'VDD', 40, 2, 8, '2 units: base reference of the loop, flatter than IB_LOOP'),
+  r('R12', 'VDD', 'SPBU', 4, RU, ''),
+  m('M35', N, 'IB_BASE', 'SLEEP', 'VSS', 'VSS', 0.42, 0.15, 1, 'sinks the off leakage of M34 in sleep'),
  ]),
  ('FOLDED OUTPUT', [
   m('M29', PL, 'FOLD', 'PTF', 'SPF', 'VDD', 120, 2, 24, '6 units: 120 uA, L 2u flicker'),

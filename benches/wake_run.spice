@@ -1,0 +1,114 @@
+.include $ROOT/spice/julbar_wake_cosim.spice
+.include $ROOT/spice/julbar_core.spice
+.include $ROOT/spice/julbar.spice
+.include $ROOT/spice/fbar_mbvd.spice
+.include $ROOT/spice/ind_q10.spice
+.include $ROOT/benches/harness.spice
+.include $ROOT/benches/probes.spice
+.option num_threads=1
+
+vdd VDD 0 {vdd}
+xbench VDD CLK_OUT CLK_OK TANK RES_A RES_B julbar_bench vtune={wake_vtune}
+xres RES_A RES_B fbar_mbvd
+
+* run length after CLK_OK, in ns, read back by the control block
+vextend wake_extend 0 {wake_extend*1e9}
+
+.save v(xbench.PD) v(CLK_OK) v(CLK_OUT) v(TANK) v(VDD) i(vdd) i(vprobe_loop) i(vprobe_tune) i(vprobe_base) v(xbench.xdut.DET) v(wake_extend)
+.tran 10p 3u 0 10p
+.control
+* The run stops wake_extend after CLK_OK rises. A run in which CLK_OK never rises reaches 3 us and
+* leaves the CLK_OK measures empty, which voids it.
+stop when v(CLK_OK) > 0.75
+run
+let t_stop = time[length(time)-1] + v(wake_extend)[0]*1e-9
+delete all
+stop when time > $&t_stop
+resume
+let t_end = time[length(time)-1]
+let vmid = v(VDD)[0]
+let vh = 0.5*vmid
+
+meas tran t_pd when v(xbench.PD)=$&vh fall=1
+meas tran t_ok when v(CLK_OK)=$&vh rise=1
+let t_ok_us = (t_ok - t_pd)*1e6
+
+* AMPLITUDE AT CLK_OK
+let early_end = t_ok + 5n
+let final_start = t_end - 20n
+let settle_start = t_end - 220n
+let settle_end = t_end - 200n
+meas tran early_max max v(TANK) from=$&t_ok to=$&early_end
+meas tran early_min min v(TANK) from=$&t_ok to=$&early_end
+meas tran final_max max v(TANK) from=$&final_start to=$&t_end
+meas tran final_min min v(TANK) from=$&final_start to=$&t_end
+meas tran settle_max max v(TANK) from=$&settle_start to=$&settle_end
+meas tran settle_min min v(TANK) from=$&settle_start to=$&settle_end
+meas tran out_early_max max v(CLK_OUT) from=$&t_ok to=$&early_end
+meas tran out_early_min min v(CLK_OUT) from=$&t_ok to=$&early_end
+meas tran out_final_max max v(CLK_OUT) from=$&final_start to=$&t_end
+meas tran out_final_min min v(CLK_OUT) from=$&final_start to=$&t_end
+let tank_vpp_mv = (final_max - final_min)*1e3
+let amp_err_db = abs(20*log10((early_max - early_min)/(final_max - final_min)))
+let clk_out_amp_err_db = abs(20*log10((out_early_max - out_early_min)/(out_final_max - out_final_min)))
+let final_drift_db = abs(20*log10((settle_max - settle_min)/(final_max - final_min)))
+
+* FREQUENCY, FINAL AND AT CLK_OK
+let f_start = t_end - 150n
+meas tran t_first when v(TANK)=$&vmid rise=1 td=$&f_start
+meas tran t_last when v(TANK)=$&vmid rise=301 td=$&f_start
+meas tran ok_first when v(TANK)=$&vmid rise=1 td=$&t_ok
+meas tran ok_last when v(TANK)=$&vmid rise=21 td=$&t_ok
+let f_mhz = 300/(t_last - t_first)/1e6
+let f_ok_mhz = 20/(ok_last - ok_first)/1e6
+let f_err_ok_mhz = abs(f_ok_mhz - f_mhz)
+
+* DETECTOR MARGIN
+* Settled TANK amplitude over the amplitude at which DET rose.
+meas tran t_det when v(xbench.xdut.DET)=$&vh rise=1
+let det_start = t_det - 2n
+meas tran det_max max v(TANK) from=$&det_start to=$&t_det
+meas tran det_min min v(TANK) from=$&det_start to=$&t_det
+let det_margin_db = 20*log10((final_max - final_min)/(det_max - det_min))
+
+* TAIL CURRENTS AT CLK_OK
+* The mirror lines carry carrier ripple, so each current is averaged over a few cycles.
+let ok_start = t_ok - 2.5n
+let ok_end = t_ok + 2.5n
+meas tran loop_ok avg i(vprobe_loop) from=$&ok_start to=$&ok_end
+meas tran tune_ok avg i(vprobe_tune) from=$&ok_start to=$&ok_end
+meas tran base_ok avg i(vprobe_base) from=$&ok_start to=$&ok_end
+meas tran loop_final avg i(vprobe_loop) from=$&final_start to=$&t_end
+meas tran tune_final avg i(vprobe_tune) from=$&final_start to=$&t_end
+meas tran base_final avg i(vprobe_base) from=$&final_start to=$&t_end
+let tail_err_loop = abs(loop_ok/loop_final - 1)*100
+* At VTUNE 0.2 V the tune line carries almost no current, and its error is not counted.
+let tail_err_tune = 0
+if tune_final > 5u
+  let tail_err_tune = abs(tune_ok/tune_final - 1)*100
+end
+let tail_err_base = abs(base_ok/base_final - 1)*100
+let tail_err_pct = tail_err_loop
+if tail_err_tune > tail_err_pct
+  let tail_err_pct = tail_err_tune
+end
+if tail_err_base > tail_err_pct
+  let tail_err_pct = tail_err_base
+end
+
+meas tran idd_avg avg i(vdd) from=$&final_start to=$&t_end
+let power_mw = -idd_avg*vmid*1e3
+echo "t_ok_us = $&t_ok_us"
+echo "amp_err_db = $&amp_err_db"
+echo "clk_out_amp_err_db = $&clk_out_amp_err_db"
+echo "final_drift_db = $&final_drift_db"
+echo "f_mhz = $&f_mhz"
+echo "f_err_ok_mhz = $&f_err_ok_mhz"
+echo "tail_err_loop_pct = $&tail_err_loop"
+echo "tail_err_tune_pct = $&tail_err_tune"
+echo "tail_err_base_pct = $&tail_err_base"
+echo "tail_err_pct = $&tail_err_pct"
+echo "det_margin_db = $&det_margin_db"
+echo "tank_vpp_mv = $&tank_vpp_mv"
+echo "power_mw = $&power_mw"
+.endc

@@ -13,6 +13,8 @@ slope, a clean zero at VTUNE 0.2 V and low output noise.
 | IB_TUNE | in | 20 uA from julbar_bias into the nmos diode M1 |
 | SLEEP, SLEEP_B | in | sleep control and its complement |
 | ITUNE | out | about 0 uA at 0.2 V, 50 uA at 0.7 V, 100 uA at 1.2 V at tt |
+| IB_BASE | out | two unit currents, 37 uA at tt, the loop's base reference |
+| FAST | out | high during the fast-settle window after SLEEP falls, also used by the loop |
 
 ## Design
 
@@ -83,3 +85,63 @@ at tt, and VTUNE draws no current. The output holds its current within 2% up to 
   resistors.
 - Mid-tune current spreads -30% and +31% over the corners, mostly through the poly sheet resistance
   and the native VGS.
+
+## Layout
+
+The block is drawn by a Magic Tcl script with the PDK's device generators, and julbar_pdsw by a
+second one (`make layout`). The outline is 107.5 x 101.5 um (10913 um2) for julbar_tune and
+7.5 x 12.0 um (90 um2) for julbar_pdsw. The MIM capacitors lie over other devices: C1 over the
+degeneration strips, C2 over the native row and C3 over R3 and R6. The site of C2 is kept clear
+for 24 x 24 um, and a trial build at that size is clean in both DRC decks.
+
+![julbar_tune layout](../img/julbar_tune_layout.png)
+
+The mirror and pair devices are matched as follows:
+- M4, M22, M34, M29 and M9 are two-finger units of 5/2 um (2, 2, 4, 12 and 16 of them) in a
+  4 x 9 array with a point-symmetric pattern, so each device has its centroid at the array centre.
+  Every unit has the same guard ring, which stands in for dummies.
+- R2, R5, R7, R12 and R10 are unit strips of 2/46 um (1, 8, 1, 2 and 6), interleaved with a common
+  centroid.
+- M2 stands between the two four-finger halves of M7, and R1 between the eight unit strips of R4.
+- M27 and M28 are split into two-finger halves in the order M27 M28 M28 M27.
+
+The ports are labelled on metal at the block edge.
+
+| Port | Layer | Edge |
+|---|---|---|
+| VDD | metal2 rail | top |
+| IB_TUNE | metal3 | top |
+| VSS | metal2 rail | bottom |
+| VTUNE, SLEEP, SLEEP_B | metal3 | bottom |
+| ITUNE, IB_BASE | metal2 | right |
+| FAST | metal3 | right |
+
+## Extracted results
+
+`signoff run signoff/julbar_core.toml` passes the DRC of Magic's full rules and of the PDK's
+KLayout deck with no violation, and LVS matches 50 devices and 9 ports for julbar_tune and 6
+devices and 8 ports for julbar_pdsw. The figures below come from the extracted layout
+(capacitance only, 1372 fF of wiring) in benches/tuneconv.sp. The configuration's row holds the
+slope between 70 and 130 uA/V.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| itune_low_ua (0.2 V) | 1.24 | 0.00 | 9.42 |
+| itune_mid_ua (0.7 V) | 48.3 | 34.2 | 63.1 |
+| itune_high_ua (1.2 V) | 95.5 | 77.8 | 116.4 |
+| slope, uA/V | 94.3 | 77.8 | 107.0 |
+| settle_ns | 213 | 289 | 170 |
+| settle_ns, schematic | 183 | 243 | 144 |
+| idd_ua at 0.7 V | 276 | 217 | 349 |
+| idd_sleep_ua | 0.0005 | 0.0001 | 0.089 |
+| itune_noise_pa | 4.55 | 3.86 | 5.31 |
+
+The static figures agree with the schematic within 1%. The wake is slower by 25 to 46 ns, mostly
+because of the 305 fF of wiring on PTF and 160 fF on BOOST that the fast-settle branch must also
+slew. At ss it is 289 ns against the 300 ns budget for the bias and tune filters, so this margin
+must be watched when the extracted core replaces the schematic in the macro benches.
+
+For julbar_pdsw, benches/pdsw.sp raises SLEEP through 2 kOhm with 20 pF behind 18 kOhm on each
+mirror gate line, 4 pF on VB_CG and 1 pF on PG_VB. On the extracted switches the last node is
+within 100 mV of its rail 54 ns (tt), 66 ns (ss) and 47 ns (ff) after SLEEP crosses VDD/2, against
+the row's 100 ns, and the clamped levels stay within 36 mV of the rails.
