@@ -8,21 +8,22 @@ Julbar tuning by the common-gate current, VTUNE 0.2, 0.7 and 1.2 V
 .option num_threads=1
 
 * The macro wakes at VTUNE 0.2 V and is tuned to 0.7 and 1.2 V while awake. VTUNE then slips to
-* 0 V, outside its range, and returns to 1.2 V while the macro sleeps and wakes again.
+* 0 V, outside its range, and returns to 1.2 V before the macro sleeps and wakes again. A return
+* to 1.2 V at the moment PD rises stopped the ss run with a time step too small on the base diode.
 * The d_cosim logic does not survive a reset, so every point shares one transient.
 vdd VDD 0 {vdd}
 xbench VDD CLK_OUT CLK_OK TANK RES_A RES_B julbar_bench
 + vtune=0.2 vtune2=0.7 vtune3=1.2 vtune4=0 vtune5=1.2
 + tune_step=1.4u tune_step2=2.1u tune_step3=2.8u tune_step4=3.05u
-+ pd_rise=3.05u pd_fall2=3.35u
++ pd_rise=3.25u pd_fall2=3.55u
 xres RES_A RES_B fbar_mbvd
 
 .save v(xbench.PD) v(CLK_OK) v(CLK_OUT) v(VDD) i(vdd) v(TANK) v(RES_A) v(xbench.xdut.DET)
 + v(xbench.xdut.xcore.VB_CG) v(xbench.xdut.xcore.xloop.CGS)
-.tran 10p 4.6u 0 10p
+.tran 10p 4.8u 0 10p
 .control
-* The run stops 30 ns after CLK_OK rises for the second time, or reaches 4.6 us and voids the run.
-stop when time > 3.45u
+* The run stops 30 ns after CLK_OK rises for the second time, or reaches 4.8 us and voids the run.
+stop when time > 3.65u
 run
 delete all
 stop when v(CLK_OK) > 0.75

@@ -119,3 +119,83 @@ passives high) and ff (1.98 V, 85 C, passives low).
      - medium
      - amp_err_db and mhz_per_v are absolute values in the benches. f_err_mhz will be one in the model.
      - wake, tune and push benches at tt. The model: not yet built.
+
+Fixes of the first-cut review
+-----------------------------
+
+Figures are from the schematic in the clean-clone run of ``bash .ci/run`` (``signoff run
+signoff/julbar.toml``) unless a scratch run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - #
+     - Fix
+     - Row and run
+   * - C1
+     - The wake, tune and mismatch benches read the amplitude error on TANK. The CLK_OUT swing and the
+       frequency error at CLK_OK are own figures. The wake run stops 500 ns after CLK_OK and proves its
+       final amplitude settled.
+     - wake_amplitude: 0.30 / 0.18 / 0.33 dB at tt / ss / ff. wake_frequency_at_ok: 0.36 / 0.09 / 0.44
+       MHz. With the qualifying count cut to 4 (scratch copy of the logic, tt) the figure reads 1.94 dB
+       and fails (note on the wake amplitude).
+   * - C2
+     - The mirror-line filters were cut to about 4.5 kOhm and are shorted by MFL and MFT during the
+       fast-settle window of julbar_tune (note on the tail settling).
+     - wake_tails_settled: 3.5 / 3.4 / 5.1% at CLK_OK against 2%, open. The remaining error is the base
+       line, fed from julbar_tune's unit current, which relaxes through its 42 kHz filter.
+   * - C3
+     - Largest Vds, Vgs and Vgd of M_CG and M_SF printed at VTUNE 1.2 V (row device_stress).
+     - tune bench at every corner; listed as open where it exceeds 1.95 V.
+   * - C4
+     - Lowest RES_A, which is the follower tail's Vds, printed at VTUNE 1.2 V (row follower_headroom,
+       at least 0.25 V).
+     - tune bench at every corner.
+   * - C5
+     - Detector margin printed at VTUNE 0.2 V in the tune bench and in the mismatch samples.
+     - Open: the in-macro figure uses the TANK amplitude when DET rises, which includes the detector's
+       response while the carrier grows, so it reads low (1.1 to 1.3 dB in the mismatch samples).
+   * - C6
+     - VTUNE stepped to 0 V while awake, in the tune bench (rows tune_slip_clk_ok and
+       tune_slip_oscillation).
+     - tune bench at every corner. The step to VDD is not in the bench: a run with it had not finished
+       after 30 CPU minutes at any corner, and it is listed as open.
+
+Corner start (architecture change)
+----------------------------------
+
+I_BASE and the follower tail now mirror a base diode fed by two unit currents of julbar_tune
+instead of IB_LOOP (note on the corner start). The loopgain bench gives a motional gain at VTUNE
+0.2 V of 1.48 (ss), 1.69 (tt) and 1.71 (ff), so motional_loop_gain is met at every corner. The
+static gain is 0.74 to 0.77 and static_loop_gain stays open.
+
+A fresh reviewer, given the specification, the plan and this change, worked it through by hand and
+with scratch ``.noise`` and operating-point runs of the loop, tune, bias and power-down blocks
+(schematic, no resonator). The findings below are not fixed yet and are listed as open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 52
+
+   * - Failing case
+     - Severity
+     - Fix asked, and state
+   * - The base diode MDB is mirrored 27 times into M_CG with no filter. I_BASE noise at 1 MHz is 132
+       pA/rtHz at tt (124 ss, 142 ff) against about 80 pA/rtHz for a -128 dBc/Hz FM term, and the same
+       noise reaches the follower tail 131 times.
+     - medium
+     - Filter the base line (at least 19 kOhm with the 14 pF of tail gates, bypassed during FAST) or
+       lower the mirror ratio, and show it with .noise. Open (pending row base-noise).
+   * - The tune-path tail current carries 160 pA/rtHz at 1 MHz at tt, mostly from the loop's MDT diode
+       and RFT, not from ITUNE.
+     - medium
+     - Lower the mirror ratio or filter with a quieter resistor. Open (pending row tune-path-noise).
+   * - The base line relaxes through julbar_tune's PTF filter with a time constant near 5.6 us, so the
+       wake bench's final values, 500 ns after CLK_OK, are not settled (about 0.3 MHz of drift at tt).
+     - medium
+     - Take the final values from a settled run, or hold the base line within 1% at CLK_OK. Open, with the
+       row wake_tails_settled.
+   * - IB_BASE needs about 315 ns (tt) to 400 ns (ss) to slew the tail gates after sleep.
+     - low
+     - Shown on the macro instead: CLK_OK at 0.40 / 0.46 / 0.34 us at tt / ss / ff in the wake bench.

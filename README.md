@@ -88,13 +88,13 @@ its best figure and reason.
 ## Build and test
 
 The project needs `signoff`, the sign-off command of this workplace, with ngspice 45 (with XSPICE and
-d_cosim), xschem, Icarus Verilog, Python 3 with pytest, and the sky130A PDK under `PDK_ROOT`.
+d_cosim), xschem, Icarus Verilog, Magic, Python 3 with pytest, and the sky130A PDK under `PDK_ROOT`.
 `signoff run` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means every miss is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics and compiles the logic for d_cosim |
+| `make` | netlists the schematics, compiles the logic for d_cosim and draws the laid-out blocks with Magic |
 | `make sim` | builds, then runs the wake bench at tt and prints its figures (`CORNER=ss` for another) |
 | `make test` | builds, runs pytest, then `signoff run` on every configuration in `signoff/` |
 

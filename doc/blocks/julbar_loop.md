@@ -54,3 +54,67 @@ current ratio over tune was made as wide as start-up at VTUNE 0.2 V allows.
 julbar_pdsw inverts SLEEP into SLEEP_B for every block and clamps the core in sleep: NG_LOOP,
 NG_TUNE and VB_CG to VSS, and PG_VB to VDD. All tails and the VB_CG source are then off, M_CG is off,
 and the resonator nodes are held only by the follower, which has no path to ground.
+
+## Layout of julbar_loop
+
+julbar_loop is drawn by one Magic Tcl script from the kit's device generators, with a size table
+at its top that the placement reads. The block is 164.3 x 107.4 um (17,648 um2). The filter and
+bias MIMs (CFL, CFT, CVB) sit over the tail mirrors on a VSS metal3 plane that is also their
+bottom plate, a channel of metal1 tracks runs up the right side of the mirrors, and the RF stage
+lies along the bottom right under C_C.
+
+We matched the mirrors as follows:
+- The base array holds MTSF and MTB round their diode MDB, in 7 rows of two half-rows mirrored
+  about a centre gap. MDB takes the half-row end at the array centre, the other fingers fill
+  point-symmetric slots outwards in proportion to their counts, and dummies close every row end
+  and fill the outermost slots.
+- The tune array holds MTT round MDT in the same way (2 rows), with the MDL and MVN pair in the
+  mirror slots next to the centre.
+- MVPD and MVP form one ABBA row with end dummies.
+- M_CG and its replica MREP sit side by side, 0.15 um devices of the same orientation.
+- M_CG and M_SF each have their own substrate guard ring.
+
+TANK, RES_A and RES_B leave on metal5 at the block edge: RES_A (10.3 um wide) and TANK (6.5 um)
+drop straight from via stacks over the M_SF source and M_CG drain lines to the bottom edge, and
+RES_B runs from the C_C top plates on a metal4 bar and metal5 to the right edge. CGS rises from the
+M_CG sources on a 4 um metal3 spine into the C_C bottom plate. The M_SF drain current reaches the
+VDD pin on a metal5 rail.
+
+| Pin | Layer | Edge |
+|---|---|---|
+| TANK, RES_A | metal5 | bottom, under M_CG and M_SF |
+| RES_B | metal5 | right, between the C_C rows |
+| VDD | metal5 | bottom right |
+| VSS | metal3 (the MIM plane) | bottom left |
+| IB_LOOP, IB_BASE, ITUNE, NG_LOOP, NG_TUNE, VB_CG, PG_VB, FAST | metal1 track ends | bottom, in the channel |
+
+### Checks
+
+The figures below come from the extracted layout, in the signoff run of the scratch analog
+configuration of the loop (scratch_loop) against the schematic without its estimated wire loads.
+Magic's and KLayout's DRC found no errors, LVS matched, and the block bench row held at every
+corner. The bench feeds IB_LOOP (99 uA), IB_BASE (36 uA) and ITUNE (49 uA) through resistors from
+a 5 V supply and loads TANK, RES_A and RES_B as in the macro.
+
+| Corner | CGS bias (0.35 to 0.65 V) | M_CG current | VDD current |
+|---|---|---|---|
+| tt | 0.509 V | 1.90 mA | 6.89 mA |
+| ss | 0.464 V | 1.87 mA | 6.73 mA |
+| ff | 0.511 V | 1.91 mA | 7.00 mA |
+
+Only capacitance is extracted. The wiring capacitance of the RF nets, in fF:
+
+| Net | VSS | bias nets | TANK | RES_A | RES_B | CGS | total | schematic estimate |
+|---|---|---|---|---|---|---|---|---|
+| TANK | 33.9 | 9.4 | | 4.1 | 0.1 | 14.3 | 62.0 | 50 |
+| RES_A | 313.8 | 155.3 | 4.1 | | | 21.2 | 494.7 | 30 |
+| RES_B | 6.9 | | 0.1 | | | 372.2 | 379.2 | 30 |
+| CGS | 384.0 | 161.5 | 14.3 | 21.2 | 372.2 | | 953.2 | 20 |
+
+Most of the bias-net share is to IB_BASE, whose mirror gates hold it at RF ground. RES_A and CGS
+carry the drains of the tail arrays, and their collecting lines under the MIM plane load both nets
+far beyond the estimates (see the note on the wiring load), so the loop must be simulated on the
+extracted core. Note that the extraction also counts the metal4 over metal3 overlap inside every
+MIM unit (about 84 aF/um2, 4% of the MIM density) as wiring: this is the 372 fF between RES_B and
+CGS, and about 40 fF of the CGS load comes from C_S in the same way, although the MIM model already
+holds the capacitance between the plates.
