@@ -45,45 +45,36 @@ notes are in `doc/blocks/`, design failures met on the way in `doc/notes/`, and 
 ## Results
 
 Every figure below is from the schematic netlists (transistors, kit resistors and capacitors, junction
-areas and estimated wire loads), at the typical corner (tt, 1.80 V, 27 C), made by
-`signoff sim signoff/julbar.toml BENCH --corner tt`. The transient benches run at a 10 ps step, which
-reads the carrier about 3 MHz low. Nothing here comes from an extracted layout or from the model yet.
+areas and estimated wire loads), made by `signoff run signoff/julbar.toml` in a clean-clone run of
+`bash .ci/run` (wake, mismatch, sleep, push, nomot and loopgain benches). The transient benches run at a
+10 ps step, which reads the carrier about 3 MHz low. Nothing here comes from an extracted layout or
+from the model yet. The tune bench figures of this design are not quoted: its first run in that CI
+run stopped at ss with a time step too small where VTUNE returned from 0 V at the moment PD rose, and
+the bench was changed since.
 
-| Row | Specification | tt figure | Bench |
-|---|---|---|---|
-| wake_time | at most 2 us | 0.86 us | wake |
-| wake_amplitude | at most 1 dB | 0.012 dB | wake |
-| frequency_typical | 2135.6 to 2165.6 MHz | 2149.3 MHz | wake |
-| tune_span | at least 8 MHz | 11.1 MHz (2157.0, 2150.3, 2145.9 MHz at VTUNE 0.2, 0.7, 1.2 V) | tune |
-| output_swing | at least 400 mVpp | 1883 mVpp | tune |
-| pushing | at most 10 MHz/V | 6.6 MHz/V | push |
-| sleep_current | at most 2 uA (named at ff) | 0.007 uA, without the logic's leakage | sleep |
-| active_power | at most 18 mW | 16.7 mW (VTUNE 1.2 V) | tune |
-| phase_noise_1m | at most -112 dBc/Hz | not built (model) | model |
-| no_motional_oscillation | at most 10 mVpp | 3.5 mVpp | nomot |
-| bias_startup_time | at most 1000 ns | 76 ns | bias |
-| bias_startup_current | at least 5 uA | 9.8 uA | bias |
-| wake_time_over_tune | at most 2 us | 1.23 us (VTUNE 0.2 V) | tune |
-| motional_loop_gain | at least 1.3 | 1.42 (VTUNE 0.2 V) | loopgain |
-| static_loop_gain | at most 0.7 | 0.74 (VTUNE 1.2 V), missed | loopgain |
+| Row | Specification | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| wake_time | at most 2 us | 0.40 us | 0.46 us | 0.34 us | wake |
+| wake_amplitude (on TANK) | at most 1 dB | 0.30 dB | 0.18 dB | 0.33 dB | wake |
+| frequency_typical | 2135.6 to 2165.6 MHz at tt | 2147.4 MHz | | | wake |
+| frequency | 2100.6 to 2200.6 MHz | 2147.4 MHz | 2123.8 MHz | 2165.3 MHz | wake |
+| wake_time_mismatch | at most 2 us, 8 samples at tt | 0.47 to 0.48 us (VTUNE 0.2 V) | | | mismatch |
+| pushing | at most 10 MHz/V at tt | 4.95 MHz/V | | | push |
+| sleep_current | at most 2 uA | 0.006 uA | 0.004 uA | 0.36 uA | sleep |
+| no_motional_oscillation | at most 10 mVpp | 3.4 mVpp | 3.0 mVpp | 3.5 mVpp | nomot |
+| motional_loop_gain (own) | at least 1.3 | 1.69 | 1.48 | 1.71 | loopgain |
+| static_loop_gain (own) | at most 0.7 | 0.75 | 0.74 | 0.77, open | loopgain |
+| wake_frequency_at_ok (own) | at most 2 MHz | 0.36 MHz | 0.09 MHz | 0.44 MHz | wake |
+| wake_tails_settled (own) | at most 2% | 3.5%, open | 3.4%, open | 5.1%, open | wake |
+| phase_noise_1m | at most -112 dBc/Hz | not built (model) | | | model |
 
-The frequency falls as VTUNE rises, by about 11 MHz/V at tt. The same benches at the slow corner
-(ss, 1.62 V, -40 C, passives high) and the fast corner (ff, 1.98 V, 85 C, passives low) give:
-
-| Figure | ss | ff |
-|---|---|---|
-| wake time at VTUNE 0.7 V | 1.26 us | 0.62 us |
-| frequency at VTUNE 0.7 V | 2122.5 MHz | 2170.4 MHz |
-| tune span | no start at VTUNE 0.2 V | 8.9 MHz |
-| motional loop gain at VTUNE 0.2 V | 0.94 | 1.68 |
-| static loop gain at VTUNE 1.2 V | 0.72 | 0.78 |
-| sleep current | 0.004 uA | 0.34 uA |
-| pushing | 5.3 MHz/V | 10.4 MHz/V |
-
-At ss the bias current falls by 37% and the loop does not start at the low tune end. Closing the
-slow corner and the static-path gain is the next step of the design. The whole list of rows, with the slow
-and fast corners, is in the sign-off report, and every row not met yet is in `signoff/pending` with
-its best figure and reason.
+sleep_current excludes the logic's leakage. The loop now starts at every corner: the M_CG base
+current and the follower tail mirror a base reference from julbar_tune rather than IB_LOOP (see the
+note on the corner start). julbar_tune and julbar_pdsw are drawn by Magic Tcl scripts in `layout/`
+and signed off alone by `signoff run signoff/julbar_core.toml` (DRC clean in Magic and KLayout, LVS
+match, extracted tune slope 94.3 / 77.8 / 107.0 uA/V at tt / ss / ff). The loop's layout script is in
+progress, so the macro benches still simulate the core's schematic. Every row not met and every part
+not built is in `signoff/pending` with its best figure and reason.
 
 ## Build and test
 
