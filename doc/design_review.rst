@@ -157,10 +157,10 @@ signoff/julbar.toml``) unless a scratch run is named.
      - Open: the in-macro figure uses the TANK amplitude when DET rises, which includes the detector's
        response while the carrier grows, so it reads low (1.1 to 1.3 dB in the mismatch samples).
    * - C6
-     - VTUNE stepped to 0 V while awake, in the tune bench (rows tune_slip_clk_ok and
-       tune_slip_oscillation).
-     - tune bench at every corner. The step to VDD is not in the bench: a run with it had not finished
-       after 30 CPU minutes at any corner, and it is listed as open.
+     - Not fixed. A tune bench that stepped VTUNE to 0 V while awake stopped with a time step too
+       small at ss, tt and ff as VTUNE returned to 1.2 V, at the bias's fast-settle node, and a run
+       with VTUNE at VDD had not finished after 30 CPU minutes.
+     - Open (pending row tune-slip). The macro's behaviour outside the tune range is not shown.
 
 Corner start (architecture change)
 ----------------------------------

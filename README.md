@@ -49,8 +49,8 @@ areas and estimated wire loads), made by `signoff run signoff/julbar.toml` in a 
 `bash .ci/run` (wake, mismatch, sleep, push, nomot and loopgain benches). The transient benches run at a
 10 ps step, which reads the carrier about 3 MHz low. Nothing here comes from an extracted layout or
 from the model yet. The tune bench figures of this design are not quoted: its first run in that CI
-run stopped at ss with a time step too small where VTUNE returned from 0 V at the moment PD rose, and
-the bench was changed since.
+run stopped with a time step too small where VTUNE returned from 0 V to 1.2 V, and the out-of-range
+step was taken out of the bench afterwards.
 
 | Row | Specification | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
