@@ -32,3 +32,16 @@ The whole CI run (`bash .ci/run` in a fresh clone, with an empty HOME, on the 8-
 workplace) took 24 min 13 s of wall time and 148 CPU minutes. Most of it is the macro benches at the
 three corners, which signoff runs side by side. On a 2-core machine the same run would take about 75
 minutes, so the corner and mismatch benches still to come need the same care with their length.
+
+## Second cut
+
+The wake bench now stops 500 ns after CLK_OK (the mismatch samples 150 ns after it), the push bench
+runs 1.9 us and the sleep bench enters sleep at 1.2 us, because the loop wakes in 0.3 to 0.5 us once
+its tails settle with the bias. The tune bench runs about 3.3 us to its second CLK_OK.
+
+A clean-clone run of `bash .ci/run` with this design was started and stopped after 40 minutes,
+before it finished, because the tune bench of that run (then with an out-of-range VTUNE step) had
+stopped with a time step too small at ss and was still running at tt and ff after 38 CPU minutes each.
+The machine was shared with layout work at the time, and in that run the push bench took 11 minutes
+of wall time for 1.9 us. No whole-run wall or CPU figure exists for the second cut yet, so the 30-minute
+and 180 CPU-minute budgets are not shown to hold.
