@@ -46,11 +46,10 @@ notes are in `doc/blocks/`, design failures met on the way in `doc/notes/`, and 
 
 Every figure below is from the schematic netlists (transistors, kit resistors and capacitors, junction
 areas and estimated wire loads), made by `signoff run signoff/julbar.toml` in a clean-clone run of
-`bash .ci/run` (wake, mismatch, sleep, push, nomot and loopgain benches). The transient benches run at a
-10 ps step, which reads the carrier about 3 MHz low. Nothing here comes from an extracted layout or
-from the model yet. The tune bench figures of this design are not quoted: its first run in that CI
-run stopped with a time step too small where VTUNE returned from 0 V to 1.2 V, and the out-of-range
-step was taken out of the bench afterwards.
+`bash .ci/run` (wake, mismatch, sleep, push, nomot and loopgain benches; that run was stopped before
+it finished) and, for the tune bench, by `signoff sim signoff/julbar.toml tune --corner C` after the
+out-of-range VTUNE step was taken out of it. The transient benches run at a 10 ps step, which reads
+the carrier about 3 MHz low. Nothing here comes from an extracted layout or from the model yet.
 
 | Row | Specification | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -59,6 +58,11 @@ step was taken out of the bench afterwards.
 | frequency_typical | 2135.6 to 2165.6 MHz at tt | 2147.4 MHz | | | wake |
 | frequency | 2100.6 to 2200.6 MHz | 2147.4 MHz | 2123.8 MHz | 2165.3 MHz | wake |
 | wake_time_mismatch | at most 2 us, 8 samples at tt | 0.47 to 0.48 us (VTUNE 0.2 V) | | | mismatch |
+| tune_span | at least 8 MHz | 9.4 MHz | 9.1 MHz | see pending | tune |
+| output_swing | at least 400 mVpp | 1887 mVpp | 1631 mVpp | see pending | tune |
+| active_power | at most 18 mW at tt | 17.3 mW | | | tune |
+| wake_time_over_tune (own) | at most 2 us | 0.47 us | 0.54 us | see pending | tune |
+| wake_amplitude_over_tune (own) | at most 1 dB | 0.28 dB | 0.15 dB | see pending | tune |
 | pushing | at most 10 MHz/V at tt | 4.95 MHz/V | | | push |
 | sleep_current | at most 2 uA | 0.006 uA | 0.004 uA | 0.36 uA | sleep |
 | no_motional_oscillation | at most 10 mVpp | 3.4 mVpp | 3.0 mVpp | 3.5 mVpp | nomot |
