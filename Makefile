@@ -7,12 +7,12 @@ NGSPICE_LIB ?= /usr/local/lib/ngspice
 
 CELLS := julbar_loop julbar_pdsw julbar_tune julbar_bias julbar_buf julbar_det julbar_cmp julbar_div8
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/scratch_% signoff/crossings.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
 .PHONY: all netlists logic sim test signoff pytest clean
 
-all: netlists logic layout
+all: netlists logic layout reduced
 
 # SCHEMATICS
 netlists: $(NETLISTS)
@@ -32,6 +32,7 @@ build/wake/julbar_wake.vvp: rtl/julbar_wake.sv
 	iverilog -g2012 -o $@ $<
 
 include layout/layout.mk
+include sim/crossings.mk
 
 # SIMULATION
 sim: all

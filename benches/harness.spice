@@ -27,6 +27,7 @@ xokload CLK_OK 0 0 VDD VDD CLK_OK_B sky130_fd_sc_hd__inv_1
 * START-UP KICK
 * Gaussian current into RES_B, held for 200 ps a sample. ngspice devices are silent in transient, so
 * this stands in for the loop's own noise. kick_sigma is the loopgain bench's kick_sigma_ua at tt.
-* A shorter hold puts a breakpoint every few steps and doubles the run time.
-ikick RES_B 0 dc 0 trrandom(2 200p 0 {kick_sigma} 0)
+* A shorter hold puts a breakpoint every few steps and doubles the run time. The kick starts when PD
+* first falls, because its breakpoints cost 60% more time in the sleep before the wake.
+ikick RES_B 0 dc 0 trrandom(2 200p {pd_fall} {kick_sigma} 0)
 .ends julbar_bench

@@ -3,7 +3,7 @@ julbar_wake d_cosim testbench: sleep, wake, qualify, DET drop and sleep entry
 .include $ROOT/spice/julbar_wake_cosim.spice
 
 .param tclk='1/269e6'
-.param t_wake=100n t_det=200n t_drop=360n t_redet=370n t_sleep=520n
+.param t_wake=100n t_det=200n t_drop=500n t_redet=510n t_sleep=800n t_end=840n
 
 * SUPPLIES
 VDD vdd 0 {vdd}
@@ -28,7 +28,7 @@ XLSL sleep vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 
 .option num_threads=1
 .save v(pd) v(det) v(clk) v(clk_ok) v(sleep)
-.tran 10p 560n
+.tran 10p {t_end}
 
 * ASLEEP
 .meas tran clk_ok_sleep_v max v(clk_ok) from=5n to={t_wake}
@@ -61,7 +61,7 @@ XLSL sleep vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 .meas tran t_sleep_rise when v(sleep)='vdd/2' rise=2
 .meas tran pd_clear_ps param='(t_ok_fall2-t_pd_rise)*1e12'
 .meas tran sleep_lag_ps param='(t_sleep_rise-t_ok_fall2)*1e12'
-.meas tran clk_ok_end_v max v(clk_ok) from={t_sleep+5n} to=560n
-.meas tran sleep_v_end min v(sleep) from={t_sleep+5n} to=560n
+.meas tran clk_ok_end_v max v(clk_ok) from={t_sleep+5n} to={t_end}
+.meas tran sleep_v_end min v(sleep) from={t_sleep+5n} to={t_end}
 
 .end

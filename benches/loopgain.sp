@@ -76,7 +76,8 @@ foreach vt 0.2 1.2
   let re_m = real(loop_m)
   let im_m = imag(loop_m)
   let re_s = real(loop_s)
-  meas ac f_zero when im_m=0 from=2.12g to=2.18g
+  * The window reaches past fp, because at ff and low MIM capacitance the point sits above 2.18 GHz.
+  meas ac f_zero when im_m=0 from=2.12g to=2.25g
   meas ac gain_zero find re_m at=$&f_zero
   meas ac static_peak max re_s
   let idx = point + 1

@@ -5,6 +5,7 @@ Julbar tuning by the common-gate current, VTUNE 0.2, 0.7 and 1.2 V
 .include $ROOT/spice/fbar_mbvd.spice
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/detcopy.spice
 .option num_threads=1
 
 * The macro wakes at VTUNE 0.2 V and is tuned to 0.7 and 1.2 V while awake, then sleeps and wakes
@@ -16,8 +17,9 @@ xbench VDD CLK_OUT CLK_OK TANK RES_A RES_B julbar_bench
 + tune_step=1.4u tune_step2=2.1u
 + pd_rise=2.8u pd_fall2=3.1u
 xres RES_A RES_B fbar_mbvd
+xdetcopy VDD TANK CLK_OK xbench.xdut.sleep KSCALE TRIP julbar_detcopy start_db=-16 rate_db_per_ns=0.025
 
-.save v(xbench.PD) v(CLK_OK) v(CLK_OUT) v(VDD) i(vdd) v(TANK) v(RES_A) v(xbench.xdut.DET)
+.save v(xbench.PD) v(CLK_OK) v(CLK_OUT) v(VDD) i(vdd) v(TANK) v(RES_A) v(xbench.xdut.DET) v(KSCALE) v(TRIP)
 + v(xbench.xdut.xcore.VB_CG) v(xbench.xdut.xcore.xloop.CGS)
 .tran 10p 4.4u 0 10p
 .control
@@ -99,12 +101,17 @@ if amp_err_db_high > amp_err_db_low
 end
 
 * DETECTOR MARGIN AT VTUNE 0.2 V
-* Settled TANK amplitude over the amplitude at which DET rose during the first wake.
-meas tran t_det when v(xbench.xdut.DET)=$&vh rise=1
-let det_start = t_det - 2n
-meas tran det_max max v(TANK) from=$&det_start to=$&t_det
-meas tran det_min min v(TANK) from=$&det_start to=$&t_det
-let det_margin_db = 20*log10(tank_pp[0]/(det_max - det_min))
+* Settled TANK amplitude over the amplitude at which the detector copy trips on scaled TANK.
+let det_margin_db = -1
+let t_trip = 1
+meas tran t_trip when v(TRIP)=$&vh rise=1
+if t_trip < 1.4u
+  let trip_start = t_trip - 2n
+  meas tran trip_max max v(TANK) from=$&trip_start to=$&t_trip
+  meas tran trip_min min v(TANK) from=$&trip_start to=$&t_trip
+  meas tran k_trip find v(KSCALE) at=$&t_trip
+  let det_margin_db = 20*log10(tank_pp[0]/(k_trip*(trip_max - trip_min)))
+end
 
 * DEVICE STRESS AND HEADROOM AT VTUNE 1.2 V
 * Largest junction voltages of M_CG (drain TANK, gate VB_CG, source CGS) and M_SF (drain VDD,
@@ -156,7 +163,11 @@ echo "t_ok_max_us = $&t_ok_max_us"
 echo "amp_err_db_low = $&amp_err_db_low"
 echo "amp_err_db_high = $&amp_err_db_high"
 echo "amp_err_max_db = $&amp_err_max_db"
-echo "det_margin_db = $&det_margin_db"
+if det_margin_db > 0
+  echo "det_margin_db = $&det_margin_db"
+else
+  echo "no detector margin: the detector copy did not trip before the tune step"
+end
 echo "stress_max_v = $&stress_max_v"
 echo "res_a_min_v = $&res_a_min_v"
 echo "clk_ok_hold = $&clk_ok_hold"

@@ -5,16 +5,18 @@
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/probes.spice
+.include $ROOT/benches/detcopy.spice
 .option num_threads=1
 
 vdd VDD 0 {vdd}
 xbench VDD CLK_OUT CLK_OK TANK RES_A RES_B julbar_bench vtune={wake_vtune}
 xres RES_A RES_B fbar_mbvd
+xdetcopy VDD TANK CLK_OK xbench.xdut.sleep KSCALE TRIP julbar_detcopy start_db={det_start_db} rate_db_per_ns=0.04
 
 * run length after CLK_OK, in ns, read back by the control block
 vextend wake_extend 0 {wake_extend*1e9}
 
-.save v(xbench.PD) v(CLK_OK) v(CLK_OUT) v(TANK) v(VDD) i(vdd) i(vprobe_loop) i(vprobe_tune) i(vprobe_base) v(xbench.xdut.DET) v(wake_extend)
+.save v(xbench.PD) v(CLK_OK) v(CLK_OUT) v(TANK) v(VDD) i(vdd) i(vprobe_loop) i(vprobe_tune) i(vprobe_base) v(xbench.xdut.DET) v(KSCALE) v(TRIP) v(wake_extend)
 .tran 10p 3u 0 10p
 .control
 * The run stops wake_extend after CLK_OK rises. A run in which CLK_OK never rises reaches 3 us and
@@ -64,12 +66,17 @@ let f_ok_mhz = 20/(ok_last - ok_first)/1e6
 let f_err_ok_mhz = abs(f_ok_mhz - f_mhz)
 
 * DETECTOR MARGIN
-* Settled TANK amplitude over the amplitude at which DET rose.
-meas tran t_det when v(xbench.xdut.DET)=$&vh rise=1
-let det_start = t_det - 2n
-meas tran det_max max v(TANK) from=$&det_start to=$&t_det
-meas tran det_min min v(TANK) from=$&det_start to=$&t_det
-let det_margin_db = 20*log10((final_max - final_min)/(det_max - det_min))
+* Settled TANK amplitude over the amplitude at which the detector copy trips on scaled TANK.
+let det_margin_db = -1
+let t_trip = 1
+meas tran t_trip when v(TRIP)=$&vh rise=1
+if t_trip < t_end
+  let trip_start = t_trip - 2n
+  meas tran trip_max max v(TANK) from=$&trip_start to=$&t_trip
+  meas tran trip_min min v(TANK) from=$&trip_start to=$&t_trip
+  meas tran k_trip find v(KSCALE) at=$&t_trip
+  let det_margin_db = 20*log10((final_max - final_min)/(k_trip*(trip_max - trip_min)))
+end
 
 * TAIL CURRENTS AT CLK_OK
 * The mirror lines carry carrier ripple, so each current is averaged over a few cycles.
@@ -108,7 +115,11 @@ echo "tail_err_loop_pct = $&tail_err_loop"
 echo "tail_err_tune_pct = $&tail_err_tune"
 echo "tail_err_base_pct = $&tail_err_base"
 echo "tail_err_pct = $&tail_err_pct"
-echo "det_margin_db = $&det_margin_db"
+if det_margin_db > 0
+  echo "det_margin_db = $&det_margin_db"
+else
+  echo "no detector margin: the detector copy did not trip before the run ended"
+end
 echo "tank_vpp_mv = $&tank_vpp_mv"
 echo "power_mw = $&power_mw"
 .endc

@@ -157,10 +157,14 @@ signoff/julbar.toml``) unless a scratch run is named.
      - Open: the in-macro figure uses the TANK amplitude when DET rises, which includes the detector's
        response while the carrier grows, so it reads low (1.1 to 1.3 dB in the mismatch samples).
    * - C6
-     - Not fixed. A tune bench that stepped VTUNE to 0 V while awake stopped with a time step too
-       small at ss, tt and ff as VTUNE returned to 1.2 V, at the bias's fast-settle node, and a run
-       with VTUNE at VDD had not finished after 30 CPU minutes.
-     - Open (pending row tune-slip). The macro's behaviour outside the tune range is not shown.
+     - A tune bench that stepped VTUNE to 0 V while awake stopped with a time step too small at ss,
+       tt and ff, and a run with VTUNE at VDD had not finished after 30 CPU minutes. Neither failure
+       came back on the later netlists, and no circuit fault was found (note on the tune slip). The
+       slip bench wakes at 0.7 V, steps VTUNE to 0 V, to VDD and back, and must reach its end.
+     - slip bench, extracted core: CLK_OK held at VDD at every corner, run end reached, TANK swing
+       0.640 / 0.506 / 0.728 Vpp at tt / ss / ff against the own bound of 0.51 Vpp, so the ss figure
+       is open (pending row slip_tank_swing). A copy with the base current shorted during the slip
+       read 0.00007 Vpp and stopped the transient, which fails slip_run_end.
 
 Corner start (architecture change)
 ----------------------------------
@@ -199,3 +203,86 @@ with scratch ``.noise`` and operating-point runs of the loop, tune, bias and pow
    * - IB_BASE needs about 315 ns (tt) to 400 ns (ss) to slew the tail gates after sleep.
      - low
      - Shown on the macro instead: CLK_OK at 0.40 / 0.46 / 0.34 us at tt / ss / ff in the wake bench.
+
+Drawn core, qualifier count and crossings
+-----------------------------------------
+
+Figures in this section are from the extracted core (julbar_loop, julbar_tune and julbar_pdsw from
+their layouts, capacitance only, parallel fingers merged) with the other blocks from their
+schematics, by ``signoff sim signoff/julbar.toml BENCH --corner C`` unless a scratch run or the
+crossings table is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 52
+
+   * - Finding and failing case
+     - Severity
+     - Fix and run
+   * - The first drawn loop did not start on its own extraction: 0.49 pF of wiring on RES_A and 0.95 pF
+       on CGS gave a motional gain at VTUNE 0.2 V of 1.24 at tt and no zero-phase point at ss.
+     - high
+     - The tail arrays were floorplanned again so that each carries one RF drain net, and C_T and C_S
+       were re-centred (note on the extracted loop gain). loopgain, extracted: 1.44 / 1.59 / 1.61 at ss /
+       tt / ff. The wiring is still 370 fF on RES_A and 689 fF on CGS (pending row loop-wiring).
+   * - A line for every extracted finger made the wake transient about five times slower (25 CPU
+       minutes at tt against 5), which the CI budget cannot carry.
+     - medium
+     - The benches simulate Magic's extraction with parallel fingers merged into one instance with m and
+       mult, so mismatch keeps the drawn area. loopgain at ss reads 1.43963 and 0.72281 on both netlists.
+   * - wake_amplitude_over_tune read 1.12 dB at ff in the clean-clone CI run. At VTUNE 0.2 V the tune
+       tail slews for about 700 ns after a wake, and TANK settles with a time constant near 130 ns once
+       the tails have (note on the tune line at low ITUNE).
+     - high
+     - julbar_wake counts 64 divided cycles instead of 32 (architecture change, fresh review below). A
+       stronger base line was tried and dropped. Scratch ff run at VTUNE 0.2 V: 1.18 dB with 32 counts,
+       0.46 dB with 64. wake_tails_settled is met with the 64-count logic.
+   * - The detector margin read the comparator's response, not the threshold (0.51 dB at ss).
+     - medium
+     - The benches carry a copy of the detector and comparator on scaled TANK (note on the detector
+       margin). tune at ss: 5.84 dB on the schematic. A copy with its input divided by four reads
+       0.01 dB and fails.
+   * - At the crossings (schematic, 32-count logic, doc/crossings.md) the static path passes 1 at ff,
+       1.98 V and -40 C (1.17 at 2.86 GHz), and nomot oscillates there without the motional branch.
+     - high
+     - Not fixed (pending row crossing-static-oscillation). The bias settle at ff, 1.62 V and 85 C
+       (1076 ns) and the pdsw clamp at ss, 1.62 V and 85 C (100.35 ns) are open too.
+   * - The loopgain bench looked for the zero-phase point below 2.18 GHz, which the ff crossings pass.
+     - low
+     - The window reaches 2.25 GHz.
+
+A fresh reviewer, given only the specification, the plan and the changed paragraph on the 64-count
+qualifier, worked the change through by hand. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 52
+
+   * - Failing case
+     - Severity
+     - Fix asked, and state
+   * - The count was sized on one corner and tune point. The first cut's ss wake was 2.4 to 2.8 dB
+       short, and slow tails at ss could need more than 64 counts.
+     - high
+     - Size the count from runs at every corner and tune end. The wake (VTUNE 0.7 V), tune (0.2 and
+       1.2 V) and mismatch (0.2 V) benches now run with 64 counts on the extracted core; their figures
+       are in the README. The ss tails are no longer slow, because MFL and MFT short the filters.
+   * - A PD pulse of 30 to 50 ns while awake leaves DET high, and CLK_OK rises 64 counts after PD
+       falls while the tails recharge.
+     - medium
+     - Discharge the detector in sleep, or hold SLEEP until DET falls. Open (pending row
+       wake-short-pd-pulse).
+   * - A five-bit counter cannot reach 63, and a carry-out slip would count 32 again.
+     - medium
+     - The counter has six bits and stops counting once clk_ok is set. The logic_cosim row wake_qualify_edges takes exactly
+       66 edges from DET to CLK_OK (two synchroniser stages and 64 counts), so 33 or 65 fails.
+   * - The wake budget in the plan still reads 130 ns for the qualifier.
+     - low
+     - The qualifier takes about 245 ns. The wake time is 0.49 to 0.60 us on the extracted core.
+   * - Each DET restart during the count now costs about 245 ns.
+     - low
+     - Open (pending row wake-det-chatter).
+   * - The evidence was taken on TANK, while the specification judges the output.
+     - medium
+     - Both are rows. wake_amplitude is taken on TANK, where the settling happens, and
+       wake_clk_out_amplitude on CLK_OUT.

@@ -1,12 +1,13 @@
 # SIZES
-# Schematic sizes in um. A device of nf fingers is drawn as nf fingers of w/nf. The tail mirrors
-# need an even nf, because every finger pair shares its drain.
+# Schematic sizes in um. A device of nf fingers is drawn as nf fingers of w/nf, and MTSF as
+# its two halves MTSFA and MTSFB, which the extraction joins again.
 set mos {
     MCG  {model nfet w 60  l 0.15 nf 12}
     MSF  {model nfet w 100 l 0.15 nf 20}
     MREP {model nfet w 2.2 l 0.15 nf 1}
     MDB  {model nfet w 8    l 2    nf 1}
-    MTSF {model nfet w 1048 l 2    nf 131}
+    MTSFA {model nfet w 528 l 2    nf 66}
+    MTSFB {model nfet w 520 l 2    nf 65}
     MTB  {model nfet w 216  l 2    nf 27}
     MDL  {model nfet w 20  l 2    nf 2}
     MVN  {model nfet w 20  l 2    nf 2}
@@ -24,20 +25,20 @@ set res {
     RVB {w 0.69 l 9}
 }
 set mim {
-    CT  {w 16.5 l 16.5 mf 1}
-    CS  {w 22   l 22   mf 1}
+    CT  {w 15.5 l 15.5 mf 1}
+    CS  {w 18   l 18   mf 1}
     CC  {w 31.6 l 31.6 mf 4}
     CFL {w 31.6 l 31.6 mf 2}
     CFT {w 31.6 l 31.6 mf 2}
     CVB {w 31.6 l 31.6 mf 2}
 }
 
-# drain line widths in the mirror rows; RES_A carries about 1 mA a row
-set linew {RES_A 1.5 CGS 1.2}
+# line widths in the mirror rows; RES_A and VSS carry about 0.8 mA a row
+set linew {RES_A 1.0 CGS 1.0 VSS 1.2}
 
 # mirror devices: drain and gate
 set conn {
-    MTSF {RES_A IB_BASE}  MTB {CGS IB_BASE}  MDB {IB_BASE IB_BASE}
+    MTSFA {RES_A IB_BASE}  MTSFB {RES_A IB_BASE}  MTB {CGS IB_BASE}  MDB {IB_BASE IB_BASE}
     MVN  {PG_VB NG_LOOP}  MDL {IB_LOOP IB_LOOP}
     MTT  {CGS NG_TUNE}    MDT {ITUNE ITUNE}
     MVP  {VB_CG PG_VB}    MVPD {PG_VB PG_VB}
@@ -290,9 +291,8 @@ proc mirror {tag x0 y0 rows h ref couples devices source tracks} {
         if {$r == 0} {lappend ytaps [expr {$yc - $hw - 1.26}]}
         lappend ytaps [expr {$yc + $hw + 0.85}]
 
-        # Drain lines are kept narrow, because every um2 under the MIM plane loads the drain
-        # node. The first drain (RES_A in the base array) runs along the bottom and the source
-        # line between it and the other drains, so that RES_A and CGS never run side by side.
+        # The RF drain (RES_A or CGS, first in track order) runs narrow along the bottom, and the
+        # source line sits under the other drains at the top, away from it.
         set present {}
         foreach {net xr} $tracks {
             foreach half $halves {
@@ -313,6 +313,7 @@ proc mirror {tag x0 y0 rows h ref couples devices source tracks} {
             dict set line $net [list $ly1 [expr {$ly1 + $lh}]]
             set ly1 [expr {$ly1 + $lh + 0.3}]
         }
+        if {[dict exists $::linew $source]} {set ly1 [expr {$ly2 - [dict get $::linew $source]}]}
         dict set line $source [list $ly1 $ly2]
         dict for {net span} $line {
             lassign $span ly1 ly2
@@ -531,19 +532,24 @@ proc gatebars {xc yc dev x2} {
 }
 
 # FLOORPLAN
-# The base array holds the follower tail MTSF and I_BASE (MTB) round their diode MDB, the tune
-# array I_TUNE (MTT) round its diode MDT with the MDL and MVN mirror pair beside the centre.
-# Both end at the same x, and a channel of metal1 tracks runs up their right side. The filter
-# and bias MIMs sit over the arrays on a VSS metal3 plane.
-set rowsA 7
+# Each array holds one RF drain net. The follower tail MTSF is drawn as two arrays of three
+# rows (MTSFA and MTSFB) with the base array of I_BASE (MTB) round their diode MDB between
+# them, so that MDB sits at the centroid of both. The tune array holds I_TUNE (MTT) round its
+# diode MDT with the MDL and MVN mirror pair beside the centre, on top. All end at the same x,
+# and a channel of metal1 tracks runs up their right side. The filter and bias MIMs sit over the
+# arrays on a VSS metal3 plane.
+set rowsS 3
+set rowsB 2
 set rowsT 2
-set baseA {MDB {} {MTSF MTB}}
+set sfA {"" {} {MTSFA}}
+set sfB {"" {} {MTSFB}}
+set baseA {MDB {} {MTB}}
 set tuneA {MDT {{MDL MVN}} {MTT}}
-set hA [halfpairs $rowsA {MDB MTSF MTB}]
+set hS [halfpairs $rowsS MTSFB]
+set hB [halfpairs $rowsB {MDB MTB}]
 set hT [halfpairs $rowsT {MDT MDL MVN MTT}]
 set xA 1.0
-set xsn [expr {$xA + [mirror_width MTSF $hA 1]}]
-set xT [expr {$xsn - [mirror_width MTT $hT 0]}]
+set xsn [expr {$xA + [mirror_width MTSFB $hS 1]}]
 
 # A line crosses every track left of its own, so nets that need side branches sit on the right.
 set x [expr {$xsn + 1.0}]
@@ -555,19 +561,28 @@ foreach {net width} {RES_A 3.0 VSS 2.0 CGS 2.0 PG_VB 0.6 IB_BASE 0.6 IB_LOOP 0.6
 set xchan $x
 
 # TAIL ARRAYS
-set A [mirror ta $xA 5.0 $rowsA $hA {*}$baseA VSS $tracks]
-set yT [expr {[dict get $A y1] + 0.45}]
-set T [mirror tt $xT $yT $rowsT $hT {*}$tuneA VSS $tracks]
+set y 5.0
+foreach {name tag rows h spec odd} [list SA tsa $rowsS $hS $sfA 0 B tb $rowsB $hB $baseA 1 SB tsb $rowsS $hS $sfB 1 T tt $rowsT $hT $tuneA 0] {
+    set dev [lindex $spec 2 end]
+    set x0 [expr {$xsn - [mirror_width $dev $h $odd]}]
+    set arr($name) [mirror $tag $x0 $y $rows $h {*}$spec VSS $tracks]
+    set y [expr {[dict get $arr($name) y1] + 0.45}]
+}
+set A $arr(SA)
+set T $arr(T)
 
 # free metal2 between the rows (above the gate line, below the next row and its gate line)
 set zones {}
-foreach arr [list $A $T] {
-    set bands [dict get $arr bands]
+set cgszones {}
+foreach name {SA B SB T} {
+    set bands [dict get $arr($name) bands]
     for {set r 0} {$r < [llength $bands] - 1} {incr r} {
         lassign [lindex $bands [expr {$r + 1}]] yc y1 y2 bottom
         set lo [expr {[lindex $bands $r 2] + 0.78 + 0.28}]
         set hi [expr {$y1 - 0.28 - ($bottom ? 0.78 : 0)}]
-        if {$hi - $lo >= 0.6} {lappend zones [expr {($lo + $hi) / 2.0}]}
+        if {$hi - $lo < 0.6} continue
+        lappend zones [expr {($lo + $hi) / 2.0}]
+        if {$name in {B T}} {lappend cgszones [expr {($lo + $hi) / 2.0}]}
     }
 }
 
@@ -593,6 +608,7 @@ foreach {cap net} {CFL NG_LOOP CFT NG_TUNE CVB VB_CG} {
     lassign [dict get $tracks $net] x1 x2
     rect m4 [expr {$cx0 - $w / 2.0 + 1.0}] [expr {$ybar - 0.4}] [expr {$x2 + 0.05}] [expr {$ybar + 0.4}]
     drop $net $ybar
+    lappend drops $ybar
     set capx2 [expr {$cx + $w / 2.0}]
     incr caprow
 }
@@ -611,11 +627,11 @@ foreach y $zones {
 }
 
 # TRACKS
-set yAtop [dict get $A y1]
+set yAtop [dict get $arr(SB) y1]
 set yTtop [dict get $T y1]
 track RES_A 0.5 $yAtop
 track VSS 0.5 $yTtop
-track CGS [dict get $A y0] $yTtop
+track CGS [dict get $arr(B) y0] $yTtop
 track PG_VB 0 $yTtop
 track IB_BASE 0 $yAtop
 track IB_LOOP 0 $yTtop
@@ -853,8 +869,9 @@ rect m3 $spx1 [expr {$ym + 0.2}] $spx2 [expr {$ccy0 - $ccl / 2.0}]
 
 # CGS track to the C_C plate in the free zones beside it
 lassign [dict get $tracks CGS] x1 x2
-foreach y $zones {
+foreach y $cgszones {
     if {$y < $ccy0 - $ccl / 2.0 || $y > $ytop} continue
+    if {[llength [lmap yd $drops {expr {abs($yd - $y) < 1.5 ? $yd : [continue]}}]]} {error "CGS bar at $y meets a capacitor drop"}
     stack $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}] m1 m3
     rect m3 $x1 [expr {$y - 0.5}] [expr {$xrf + 0.5}] [expr {$y + 0.5}]
 }
@@ -876,7 +893,14 @@ box [um $spx1] [um [expr {$ym + 4.0}]] [um $spx2] [um [expr {$ym + 4.5}]]
 label CGS c m3
 
 # WRITE
+# The GDS is written before the full DRC style is chosen, because with that style selected Magic
+# leaves the resistor (RPM) layer out of the GDS.
 select top cell
 writeall force
 gds write julbar_loop.gds
+drc style drc(full)
+drc on
+drc check
+drc catchup
+puts "julbar_loop: [drc list count total] DRC errors in Magic"
 quit -noprompt

@@ -25,16 +25,18 @@ module julbar_wake (
     else sync <= {sync[0], 1'b1};
 
   // QUALIFIER COUNT
-  logic [4:0] count;
+  // 64 counts (238 ns at 269 MHz) rather than 32, because at VTUNE 0.2 V the
+  // tune tail is still slewing when DET rises and TANK is 1.2 dB short at ff.
+  logic [5:0] count;
   logic       ok;
 
   always_ff @(posedge clk or negedge clear_n)
     if (!clear_n) begin
-      count <= 5'd0;
+      count <= 6'd0;
       ok    <= 1'b0;
     end else if (sync[1] && !ok) begin
-      count <= count + 5'd1;
-      if (count == 5'd31) ok <= 1'b1;
+      count <= count + 6'd1;
+      if (count == 6'd63) ok <= 1'b1;
     end
 
   // OUTPUTS

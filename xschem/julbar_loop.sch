@@ -39,7 +39,7 @@ C {lab_pin.sym} 320 -570 0 1 {name=l7 lab=RES_A}
 C {lab_pin.sym} 320 -600 0 1 {name=l8 lab=VSS}
 T {W 100u: about 20 ohm out at 4.9 mA, small next to the resonator loss budget} 360 -640 0 0 0.15 0.15 {}
 T {TANK, C_T, R_D AND COUPLING} 0 -460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -380 0 0 {name=CT model=cap_mim_m3_1 W=16.5 L=16.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -380 0 0 {name=CT model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -410 0 0 {name=l9 lab=TANK}
 C {lab_pin.sym} 0 -350 0 0 {name=l10 lab=VSS}
 T {MIM under half the tank capacitance, the rest is device and wire} 30 -400 0 0 0.15 0.15 {}
@@ -48,10 +48,10 @@ C {lab_pin.sym} 300 -410 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 300 -350 0 0 {name=l12 lab=TANK}
 C {lab_pin.sym} 280 -380 0 0 {name=l13 lab=VSS}
 T {about 330 ohm: tank loaded Q near 2.9 with the 6 nH inductor} 330 -400 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -380 0 0 {name=CS model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -380 0 0 {name=CS model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -410 0 0 {name=l14 lab=CGS}
 C {lab_pin.sym} 600 -350 0 0 {name=l15 lab=VSS}
-T {1 pF: sets B at CGS, the tuning lever} 630 -400 0 0 0.15 0.15 {}
+T {0.65 pF with the drawn CGS load: sets B at CGS, the tuning lever} 630 -400 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -380 0 0 {name=CC model=cap_mim_m3_1 W=31.6 L=31.6 MF=4 spiceprefix=X}
 C {lab_pin.sym} 900 -410 0 0 {name=l16 lab=RES_B}
 C {lab_pin.sym} 900 -350 0 0 {name=l17 lab=CGS}
@@ -200,16 +200,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 220 0 0 {name=CVB model=cap_mim_m3_1 W=31
 C {lab_pin.sym} 1500 190 0 0 {name=l67 lab=VB_CG}
 C {lab_pin.sym} 1500 250 0 0 {name=l68 lab=VSS}
 T {4 pF bypass, M_CG gate at RF ground} 1530 200 0 0 0.15 0.15 {}
-T {ESTIMATED WIRE LOADS} 0 360 0 0 0.3 0.3 {}
-C {capa.sym} 0 440 0 0 {name=CW_TANK value=50f m=1 device="estimated wire load"}
-C {lab_pin.sym} 0 410 0 0 {name=l69 lab=TANK}
-C {lab_pin.sym} 0 470 0 0 {name=l70 lab=VSS}
-C {capa.sym} 200 440 0 0 {name=CW_RES_A value=30f m=1 device="estimated wire load"}
-C {lab_pin.sym} 200 410 0 0 {name=l71 lab=RES_A}
-C {lab_pin.sym} 200 470 0 0 {name=l72 lab=VSS}
-C {capa.sym} 400 440 0 0 {name=CW_RES_B value=30f m=1 device="estimated wire load"}
-C {lab_pin.sym} 400 410 0 0 {name=l73 lab=RES_B}
-C {lab_pin.sym} 400 470 0 0 {name=l74 lab=VSS}
-C {capa.sym} 600 440 0 0 {name=CW_CGS value=20f m=1 device="estimated wire load"}
-C {lab_pin.sym} 600 410 0 0 {name=l75 lab=CGS}
-C {lab_pin.sym} 600 470 0 0 {name=l76 lab=VSS}

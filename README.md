@@ -44,53 +44,64 @@ notes are in `doc/blocks/`, design failures met on the way in `doc/notes/`, and 
 
 ## Results
 
-Every figure below is from the schematic netlists (transistors, kit resistors and capacitors, junction
-areas and estimated wire loads), made by `signoff run signoff/julbar.toml` in a clean-clone run of
-`bash .ci/run` (wake, mismatch, sleep, push, nomot and loopgain benches; that run was stopped before
-it finished) and, for the tune bench, by `signoff sim signoff/julbar.toml tune --corner C` after the
-out-of-range VTUNE step was taken out of it. The transient benches run at a 10 ps step, which reads
-the carrier about 3 MHz low. Nothing here comes from an extracted layout or from the model yet.
+The loop, the tune converter and the power-down switches are drawn in Magic (`layout/`), and every
+macro and block bench simulates them from their extracted layouts (capacitance only, parallel
+fingers merged by `scripts/merge_parallel.py`). The bias, buffer, detector, comparator and
+prescaler are simulated from their schematics, and the logic through d_cosim. The figures below are
+from `signoff sim signoff/julbar.toml BENCH --corner C` on that netlist, one bench and corner a run,
+with the 64-count qualifier; the wake figures at ss and ff and the slip figures came from the same
+extraction with one line per finger. The transient benches run at a 10 ps step, which reads the carrier about 3 MHz
+low. Nothing here comes from the model yet.
 
 | Row | Specification | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| wake_time | at most 2 us | 0.40 us | 0.46 us | 0.34 us | wake |
-| wake_amplitude (on TANK) | at most 1 dB | 0.30 dB | 0.18 dB | 0.33 dB | wake |
-| frequency_typical | 2135.6 to 2165.6 MHz at tt | 2147.4 MHz | | | wake |
-| frequency | 2100.6 to 2200.6 MHz | 2147.4 MHz | 2123.8 MHz | 2165.3 MHz | wake |
-| wake_time_mismatch | at most 2 us, 8 samples at tt | 0.47 to 0.48 us (VTUNE 0.2 V) | | | mismatch |
-| tune_span | at least 8 MHz | 9.4 MHz | 9.1 MHz | see pending | tune |
-| output_swing | at least 400 mVpp | 1887 mVpp | 1631 mVpp | see pending | tune |
-| active_power | at most 18 mW at tt | 17.3 mW | | | tune |
-| wake_time_over_tune (own) | at most 2 us | 0.47 us | 0.54 us | see pending | tune |
-| wake_amplitude_over_tune (own) | at most 1 dB | 0.28 dB | 0.15 dB | see pending | tune |
-| pushing | at most 10 MHz/V at tt | 4.95 MHz/V | | | push |
-| sleep_current | at most 2 uA | 0.006 uA | 0.004 uA | 0.36 uA | sleep |
-| no_motional_oscillation | at most 10 mVpp | 3.4 mVpp | 3.0 mVpp | 3.5 mVpp | nomot |
-| motional_loop_gain (own) | at least 1.3 | 1.69 | 1.48 | 1.71 | loopgain |
-| static_loop_gain (own) | at most 0.7 | 0.75 | 0.74 | 0.77, open | loopgain |
-| wake_frequency_at_ok (own) | at most 2 MHz | 0.36 MHz | 0.09 MHz | 0.44 MHz | wake |
-| wake_tails_settled (own) | at most 2% | 3.5%, open | 3.4%, open | 5.1%, open | wake |
+| wake_time | at most 2 us | 0.55 us | 0.60 us | 0.49 us | wake |
+| wake_amplitude (on TANK) | at most 1 dB | 0.04 dB | 0.02 dB | 0.05 dB | wake |
+| frequency_typical | 2135.6 to 2165.6 MHz at tt | 2148.6 MHz | | | wake |
+| frequency | 2100.6 to 2200.6 MHz | 2148.6 MHz | 2130.2 MHz | 2162.5 MHz | wake |
+| wake_time_mismatch | at most 2 us, 8 samples at tt | see the mismatch line below | | | mismatch |
+| tune_span | at least 8 MHz | 10.8 MHz | 9.9 MHz | 12.6 MHz | tune |
+| output_swing | at least 400 mVpp | 1886 mVpp | 1615 mVpp | 2061 mVpp | tune |
+| active_power | at most 18 mW at tt | 17.6 mW | | | tune |
+| wake_time_over_tune (own) | at most 2 us | 0.63 us | 0.72 us | 0.58 us | tune |
+| wake_amplitude_over_tune (own) | at most 1 dB | 0.02 dB | 0.11 dB | 0.54 dB | tune |
+| detector_margin (own) | at least 3 dB | 6.4 dB | 4.1 dB | 8.7 dB | tune |
+| device_stress (own) | at most 1.95 V | 1.81 V | 1.68 V | 1.85 V | tune |
+| follower_headroom (own) | at least 0.25 V | 0.73 V | 0.52 V | 0.86 V | tune |
+| series_resonance_in_range (own, stretch) | at least 0 MHz | 4.4 MHz | -12.5 MHz | -7.0 MHz | tune |
+| pushing | at most 10 MHz/V at tt | 6.3 MHz/V | | | push |
+| sleep_current | at most 2 uA | 0.012 uA | 0.008 uA | 0.37 uA | sleep |
+| no_motional_oscillation | at most 10 mVpp | 3.7 mVpp | 3.0 mVpp | 3.7 mVpp | nomot |
+| motional_loop_gain (own) | at least 1.3 | 1.59 | 1.44 | 1.61 | loopgain |
+| static_loop_gain (own) | at most 0.7 | 0.76, open | 0.72, open | 0.81, open | loopgain |
+| wake_frequency_at_ok (own) | at most 2 MHz | 0.02 MHz | 0.00 MHz | 0.04 MHz | wake |
+| wake_tails_settled (own) | at most 2% | 0.47% | 0.59% | 0.72% | wake |
+| slip_clk_ok_held (own) | at least 0.9 of VDD | 1.00 | 1.00 | 1.00 | slip |
+| slip_tank_swing (own) | at least 0.51 Vpp | 0.640 Vpp | 0.506 Vpp, open | 0.728 Vpp | slip |
 | phase_noise_1m | at most -112 dBc/Hz | not built (model) | | | model |
 
-sleep_current excludes the logic's leakage. The loop now starts at every corner: the M_CG base
-current and the follower tail mirror a base reference from julbar_tune rather than IB_LOOP (see the
-note on the corner start). julbar_tune and julbar_pdsw are drawn by Magic Tcl scripts in `layout/`
-and signed off alone by `signoff run signoff/julbar_core.toml` (DRC clean in Magic and KLayout, LVS
-match, extracted tune slope 94.3 / 77.8 / 107.0 uA/V at tt / ss / ff). The loop's layout script is in
-progress, so the macro benches still simulate the core's schematic. Every row not met and every part
-not built is in `signoff/pending` with its best figure and reason.
+MISMATCH_LINE
+
+sleep_current excludes the logic's leakage. The drawn blocks are also signed off alone by `signoff
+run signoff/julbar_core.toml` (DRC clean in Magic and KLayout, LVS match, one row each, and a planted
+layout fault that LVS catches). `make crossings` runs the short block benches, loopgain and wake at
+five crossings of process, supply, temperature and passives and writes `doc/crossings.md`. Its last
+run was on the schematic with the 32-count qualifier and found the static path oscillating at ff,
+1.98 V and -40 C. Every row not met and every part not built is in `signoff/pending` with its best
+figure and reason.
 
 ## Build and test
 
 The project needs `signoff`, the sign-off command of this workplace, with ngspice 45 (with XSPICE and
-d_cosim), xschem, Icarus Verilog, Magic, Python 3 with pytest, and the sky130A PDK under `PDK_ROOT`.
+d_cosim), xschem, Icarus Verilog, Magic, Netgen, Python 3 with pytest, and the sky130A PDK under `PDK_ROOT`.
 `signoff run` is the project's sign-off, and only a last line of SIGNOFF PASS is signed off. SIGNOFF
 OPEN means every miss is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics, compiles the logic for d_cosim and draws the laid-out blocks with Magic |
+| `make` | netlists the schematics, compiles the logic for d_cosim, draws the laid-out blocks with Magic and writes their merged extractions |
 | `make sim` | builds, then runs the wake bench at tt and prints its figures (`CORNER=ss` for another) |
 | `make test` | builds, runs pytest, then `signoff run` on every configuration in `signoff/` |
+| `make crossings` | runs the crossings outside CI and rewrites `doc/crossings.md` |
 
 CI runs `bash .ci/run`, which installs what it uses and calls `make test`.

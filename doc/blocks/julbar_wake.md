@@ -17,14 +17,14 @@ The logic is one SystemVerilog module clocked by CLK_DIV8 (269 MHz).
 | Register | Bits | Cleared by | Function |
 |---|---|---|---|
 | sync | 2 | pd high or det low | shifts a constant one, so the counter starts two edges after the clear is released |
-| count | 5 | pd high or det low | counts divided edges while sync[1] is set |
-| ok | 1 | pd high or det low | set on the edge after count reaches 31, drives clk_ok |
+| count | 6 | pd high or det low | counts divided edges while sync[1] is set |
+| ok | 1 | pd high or det low | set on the edge after count reaches 63, drives clk_ok |
 
-The clear is asynchronous because the divided clock stops with the oscillator. Its release is asynchronous to clk as well, which is why the synchroniser shifts a constant instead of sampling det. CLK_OK rises on the 34th divided rising edge after DET rises, about 126 ns.
+The clear is asynchronous because the divided clock stops with the oscillator. Its release is asynchronous to clk as well, which is why the synchroniser shifts a constant instead of sampling det. CLK_OK rises on the 66th divided rising edge after DET rises, about 245 ns. The first cut counted 32 cycles, and at ff with VTUNE 0.2 V TANK was then still 1.2 dB below its final amplitude when CLK_OK rose, because the tune tail slews for several hundred nanoseconds at a small ITUNE (see the note on the tune line at low ITUNE).
 
 sleep is pd and not ok. When PD rises, ok is cleared first and sleep follows through the gate, so the power-down switches never stop CLK_OUT while CLK_OK is high. Every output is known once pd is known, because pd high clears every register.
 
-Yosys (read_slang, generic synth) maps the module to 8 flip-flops with asynchronous clear and 13 gates. The flow has to treat pd and det as asynchronous inputs. Their release reaches count and ok with no timing relation to clk, which is harmless because sync[1] holds both for two edges.
+Yosys (read_slang, generic synth) mapped the 32-count module to 8 flip-flops with asynchronous clear and 13 gates. The 64-count module has one flip-flop more and has not been synthesised again. The flow has to treat pd and det as asynchronous inputs. Their release reaches count and ok with no timing relation to clk, which is harmless because sync[1] holds both for two edges.
 
 ## d_cosim view
 
@@ -50,16 +50,16 @@ Icarus needs `-g2012` for `logic` and `always_ff`. The compile is clean with `-W
 
 ## Results
 
-The logic_cosim bench drives PD, DET and a 269 MHz CLK_DIV8 with 50 ps edges through 1 kohm and 100 ohm. PD falls at 100 ns, DET rises at 200 ns, drops for 10 ns at 360 ns, and PD rises at 520 ns. CLK_OK is loaded with 20 fF and SLEEP with 100 fF of MIM capacitance. Figures are from the view described above with the kit buffers at transistor level.
+The logic_cosim bench drives PD, DET and a 269 MHz CLK_DIV8 with 50 ps edges through 1 kohm and 100 ohm. PD falls at 100 ns, DET rises at 200 ns, drops for 10 ns at 500 ns, and PD rises at 800 ns. CLK_OK is loaded with 20 fF and SLEEP with 100 fF of MIM capacitance. Figures are from the view described above with the kit buffers at transistor level (`signoff sim signoff/julbar.toml logic_cosim --corner C`, 64-count logic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | clk_ok_sleep_v (V) | 0.000 | 0.000 | 0.000 |
-| clk_ok_edges | 34 | 34 | 34 |
+| clk_ok_edges | 66 | 66 | 66 |
 | clk_ok_high_v (V), before PD rises | 1.80 | 1.62 | 1.98 |
 | sleep_v_awake (V) | 0.000 | 0.000 | 0.000 |
-| det_clear_ps, DET fall to CLK_OK fall | 157 | 248 | 121 |
-| clk_ok_requalify_ns, DET rise to CLK_OK rise | 125.6 | 125.7 | 125.5 |
+| det_clear_ps, DET fall to CLK_OK fall | 156 | 245 | 121 |
+| clk_ok_requalify_ns, DET rise to CLK_OK rise | 242.1 | 242.2 | 242.0 |
 | pd_clear_ps, PD rise to CLK_OK fall | 157 | 246 | 121 |
 | sleep_lag_ps, CLK_OK fall to SLEEP rise | 302 | 644 | 232 |
 | sleep_v_end (V) | 1.80 | 1.62 | 1.98 |

@@ -1,0 +1,48 @@
+# Detector margin read the detector's delay, not its threshold
+
+## What failed
+
+The detector margin (settled TANK amplitude at VTUNE 0.2 V over the detector threshold, 3 dB in the
+plan) read 0.51 dB at ss, 1.22 dB at tt and 2.80 dB at ff in the tune bench, and 1.06 to 1.27 dB in
+the mismatch samples, so detector_margin and mismatch_detector_margin were open.
+
+## Cause
+
+The figure took the TANK amplitude at the moment DET rose. DET rises about 30 ns after the amplitude
+passes the threshold (det_response_ns of the det bench), and the carrier grows from the threshold to
+within 2 dB of its final amplitude in less time than that. The figure therefore measured how far the
+growth had gone during the comparator's response, and said nothing about the threshold.
+
+## Fix
+
+- The tune, wake and mismatch benches carry a copy of julbar_det and julbar_cmp with its own
+  julbar_bias, woken by the macro's SLEEP and fed by a behavioural source with TANK scaled down by
+  KSCALE. KSCALE starts 16 dB down (12 dB in the mismatch samples) when CLK_OK rises and climbs at
+  0.025 dB/ns (tune) or 0.04 dB/ns (wake, mismatch). The copy's DET (TRIP) rises where the scaled amplitude passes the threshold, on
+  the same slow-ramp principle as det_threshold_mv in the det bench.
+- The margin is the settled TANK amplitude over KSCALE times the TANK amplitude when TRIP rises. The
+  comparator's 30 ns response lets KSCALE climb by another 0.75 dB (tune) or 1.2 dB (wake, mismatch)
+  before TRIP rises, so the figure reads low by about that much, which is the safe side.
+- A run in which TRIP does not rise before the tune step (tune) or before the run ends (wake,
+  mismatch) prints no figure, so the row fails rather than reading a bound.
+- The mismatch bench now runs 250 ns after CLK_OK instead of 150 ns, so that the climb reaches 2 dB
+  below TANK's own amplitude.
+
+The copy loads nothing in the macro. In the mismatch samples it draws its own mismatch, so each
+sample pairs one loop with an independent detector of the same statistics.
+
+## Figures
+
+`signoff sim signoff/julbar.toml BENCH --corner C`; the figures before the fix are from the schematic:
+
+| Run | Before | After |
+|---|---|---|
+| tune, ss, VTUNE 0.2 V | 0.51 dB | 5.84 dB (schematic, loop without wire loads) |
+| tune, tt, VTUNE 0.2 V | 1.22 dB | 6.42 dB (extracted core) |
+| tune, ff, VTUNE 0.2 V | 2.80 dB | 8.66 dB (extracted core) |
+| tune, ss, VTUNE 0.2 V, extracted core | | 4.09 dB |
+| mismatch, 8 samples at tt, extracted core, 400 ns run | 1.06 to 1.27 dB | 5.07 to 7.70 dB |
+| wake, tt, VTUNE 0.7 V | not a row | 11.6 dB |
+
+A scratch copy of the tt wake deck with the copy's input divided by four more (as if the threshold
+were 12 dB higher) tripped only at the top of the climb and read 0.01 dB, which fails the row.
