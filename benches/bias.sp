@@ -53,8 +53,10 @@ meas tran icmp avg i(VMCMP) from=35u to=36u
 meas tran isleep avg i(VDD) from=32u to=33u
 meas tran iact avg i(VDD) from=35u to=36u
 meas tran vsup find v(sleep) at=31u
+let started = 1
 if iref < 1e-6
-  echo "error: reference current did not start after the supply ramp"
+  echo "the reference current did not start after the supply ramp"
+  let started = 0
   let ok = 0
 end
 if vsup < 1
@@ -94,7 +96,7 @@ if dpeak > 1.1 * idet
     let tdet = tover
   end
 end
-if tfall < 0 | tloop < 0 | tdet < 0 | tloop2 < 0
+if started > 0 & (tfall < 0 | tloop < 0 | tdet < 0 | tloop2 < 0)
   echo "error: a wake measure failed"
   let ok = 0
 end
@@ -119,6 +121,16 @@ if ok > 0
   let idd_sleep_ua = -isleep * 1e6
   let ib_loop_noise_pa = inoise * 1e12
   print start_ns settle_ns iref_ua ib_loop_ua ib_tune_ua ib_det_ua ib_cmp_ua idd_ua idd_sleep_ua ib_loop_noise_pa
+end
+
+* A reference that never starts never ends its wake either, so start_ns is the whole wake window,
+* a lower bound that fails its row, and no other figure is printed.
+if started < 1 & tfall > 0
+  let start_ns = (36u - tfall) * 1e9
+  print start_ns
+end
+if started < 1 & tfall < 0
+  echo "error: the wake edge was not found"
 end
 .endc
 

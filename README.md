@@ -59,7 +59,7 @@ low. Nothing here comes from the model yet.
 | wake_amplitude (on TANK) | at most 1 dB | 0.04 dB | 0.02 dB | 0.05 dB | wake |
 | frequency_typical | 2135.6 to 2165.6 MHz at tt | 2148.6 MHz | | | wake |
 | frequency | 2100.6 to 2200.6 MHz | 2148.6 MHz | 2130.2 MHz | 2162.5 MHz | wake |
-| wake_time_mismatch | at most 2 us, 8 samples at tt | see the mismatch line below | | | mismatch |
+| wake_time_mismatch | at most 2 us, 8 samples at tt | 0.63 to 0.64 us (VTUNE 0.2 V) | | | mismatch |
 | tune_span | at least 8 MHz | 10.8 MHz | 9.9 MHz | 12.6 MHz | tune |
 | output_swing | at least 400 mVpp | 1886 mVpp | 1615 mVpp | 2061 mVpp | tune |
 | active_power | at most 18 mW at tt | 17.6 mW | | | tune |
@@ -80,7 +80,9 @@ low. Nothing here comes from the model yet.
 | slip_tank_swing (own) | at least 0.51 Vpp | 0.640 Vpp | 0.506 Vpp, open | 0.728 Vpp | slip |
 | phase_noise_1m | at most -112 dBc/Hz | not built (model) | | | model |
 
-MISMATCH_LINE
+With 8 fixed-seed mismatch samples at tt and VTUNE 0.2 V (mismatch bench, extracted core, runs of
+400 ns after CLK_OK), wake_time_mismatch reads 0.63 to 0.64 us, the TANK amplitude error 0.005 to
+0.024 dB and the detector margin 5.07 to 7.70 dB.
 
 sleep_current excludes the logic's leakage. The drawn blocks are also signed off alone by `signoff
 run signoff/julbar_core.toml` (DRC clean in Magic and KLayout, LVS match, one row each, and a planted
@@ -89,6 +91,13 @@ five crossings of process, supply, temperature and passives and writes `doc/cros
 run was on the schematic with the 32-count qualifier and found the static path oscillating at ff,
 1.98 V and -40 C. Every row not met and every part not built is in `signoff/pending` with its best
 figure and reason.
+
+The last clean-clone run of `bash .ci/run` ended with SIGNOFF FAIL for julbar on two items that
+have been mended since and not run again in a whole run: a pending row on the mismatch detector
+margin under which nothing failed (5.07 to 7.70 dB in that run), and the planted bias start-up
+fault, whose ss run printed no figure (the bias bench now prints the whole wake window as the start
+time when the reference never starts, 2999 ns at ss in a scratch copy with the fault). julbar_core
+ended with SIGNOFF PASS. That run took 41 min 46 s and 268 CPU minutes, over the CI budget.
 
 ## Build and test
 

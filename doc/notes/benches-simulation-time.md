@@ -45,3 +45,22 @@ stopped with a time step too small at ss and was still running at tt and ff afte
 The machine was shared with layout work at the time, and in that run the push bench took 11 minutes
 of wall time for 1.9 us. No whole-run wall or CPU figure exists for the second cut yet, so the 30-minute
 and 180 CPU-minute budgets are not shown to hold.
+
+## Third cut
+
+The macro benches now simulate the drawn loop, tune converter and power-down switches from their
+extracted layouts. Magic's extraction writes a line for every finger (337 transistors in the loop
+against 24 in its schematic), so `scripts/merge_parallel.py` merges parallel fingers into one
+instance with m and mult before the benches read it. The loopgain bench gives the same figures on
+both netlists (1.43963 and 0.72281 at ss). A 0.4 us slice of the tt wake deck took 7.0 to 7.5 CPU
+minutes with the extracted blocks and with their schematics alike, on a loaded machine, so the
+extraction itself costs little once the fingers are merged. The start-up kick now begins when PD
+falls, which cut the sleep before the wake from 67 to 42 CPU seconds in a scratch run at tt.
+
+The clean-clone run of `bash .ci/run` at the commit that brought the extracted core (64-count
+qualifier, detector copy in the wake, tune and mismatch benches, 400 ns mismatch runs, slip bench)
+took 41 min 46 s of wall time and 268 CPU minutes (`/usr/bin/time`, user time) on the 8-core
+machine. Both are over the 30-minute and 180 CPU-minute budgets, and the run is listed as open.
+The mismatch runs have since been cut to 250 ns after CLK_OK, and that change has not been timed
+in a whole run. The largest parts are the eight mismatch samples, the three tune runs (about 20 CPU
+minutes each at tt on an unloaded machine) and the three slip runs.
