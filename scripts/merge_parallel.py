@@ -45,7 +45,6 @@ def split_instance(line):
 
 def merge(lines):
     groups = {}
-    order = []
     out = []
     for line in lines:
         if not line.upper().startswith("X"):
@@ -63,7 +62,6 @@ def merge(lines):
         key = (model, tuple(sorted((drain, source))), gate, body, params.get("w"), params.get("l"))
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "fingers": []}
-            order.append(key)
             out.append(("mos", key))
         group = groups[key]
         if drain != group["drain"]:
