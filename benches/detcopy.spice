@@ -1,10 +1,12 @@
 * DETECTOR THRESHOLD ON A SCALED COPY OF TANK
-* A second julbar_det and julbar_cmp, with their own julbar_bias, see TANK scaled down by KSCALE.
-* KSCALE starts start_db below TANK when CLK_OK rises and climbs at rate_db_per_ns, so TRIP rises
-* where the scaled amplitude passes the detector's threshold. The copy wakes with the macro's
-* SLEEP and loads nothing in the macro. TRIP rises after the comparator's response, so the
-* threshold reads high by the climb over that time, and the margin low.
-.subckt julbar_detcopy VDD TANK CLK_OK SLEEP KSCALE TRIP start_db=-16 rate_db_per_ns=0.04 vref=1.2
+* A second julbar_det and julbar_cmp see TANK scaled down by KSCALE. KSCALE starts start_db below
+* TANK when CLK_OK rises and climbs at rate_db_per_ns, so TRIP rises where the scaled amplitude
+* passes the detector's threshold. TRIP rises after the comparator's response, so the threshold
+* reads high by the climb over that time, and the margin low.
+* The copy takes its bias currents from replicas of julbar_bias's detector and comparator branches,
+* whose gates follow the macro's VPF and VCAS through ideal buffers. It therefore runs on the
+* macro's own bias, and loads nothing in the macro.
+.subckt julbar_detcopy VDD TANK CLK_OK SLEEP VPF VCAS KSCALE TRIP start_db=-16 rate_db_per_ns=0.04 vref=1.2
 
 * SCALE
 bramp 0 ramp i = {rate_db_per_ns*1e9*1p}*u(v(CLK_OK) - v(VDD)/2)
@@ -18,10 +20,19 @@ bsleep_b SLEEP_B 0 v = v(VDD) - v(SLEEP)
 vref vref_src 0 {vref}
 rref vref_src vref_copy 10k
 
-* DETECTOR, COMPARATOR AND THEIR BIAS
-xbias VDD 0 SLEEP SLEEP_B IB_LOOP IB_TUNE IB_DET IB_CMP julbar_bias
-xloopload IB_LOOP IB_LOOP 0 0 sky130_fd_pr__nfet_01v8 l=2 w=20 nf=2
-xtuneload IB_TUNE IB_TUNE 0 0 sky130_fd_pr__nfet_01v8 l=3 w=24 nf=4
+* BIAS BRANCHES
+bvpf vpf_copy 0 v = v(VPF)
+bvcas vcas_copy 0 v = v(VCAS)
+xrdet sdet VDD 0 sky130_fd_pr__res_high_po w=1 l=46
+xmdet ddet vpf_copy sdet VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmdetc IB_DET vcas_copy ddet VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmdets ddet SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xrcmp scmp VDD 0 sky130_fd_pr__res_high_po w=1 l=46
+xmcmp dcmp vpf_copy scmp VDD sky130_fd_pr__pfet_01v8_lvt l=2 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmcmpc IB_CMP vcas_copy dcmp VDD sky130_fd_pr__pfet_01v8_lvt l=1 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmcmps dcmp SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* DETECTOR AND COMPARATOR
 xdet VDD 0 tank_copy vref_copy IB_DET SLEEP SLEEP_B DETP DETR julbar_det
 xcmp VDD 0 DETP DETR IB_CMP SLEEP SLEEP_B TRIP julbar_cmp
 xtripload TRIP 0 sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5

@@ -15,14 +15,14 @@ xres RES_A RES_B fbar_static
 ibump RES_B 0 pwl(0 0 600n 0 600.05n 400u 600.1n 0)
 
 .save v(TANK) v(CLK_OK) v(xbench.xdut.DET)
-.tran 10p 1.5u 0 10p
+.tran 10p 0.9u 0 10p
 .control
 run
-meas tran tank_max max v(TANK) from=1.45u to=1.5u
-meas tran tank_min min v(TANK) from=1.45u to=1.5u
+meas tran tank_max max v(TANK) from=0.85u to=0.9u
+meas tran tank_min min v(TANK) from=0.85u to=0.9u
 let tank_vpp_mv = (tank_max - tank_min)*1e3
-meas tran det_v find v(xbench.xdut.DET) at=1.5u
-meas tran clk_ok_v find v(CLK_OK) at=1.5u
+meas tran det_v find v(xbench.xdut.DET) at=0.9u
+meas tran clk_ok_v find v(CLK_OK) at=0.9u
 echo "tank_vpp_mv = $&tank_vpp_mv"
 .endc
 .end

@@ -1,4 +1,4 @@
-Julbar with VTUNE slipped to 0 V and to VDD while awake
+Julbar wake at VTUNE 1.2 V, then VTUNE slipped to 0 V and to VDD while awake
 .include $ROOT/spice/julbar_wake_cosim.spice
 .include $ROOT/spice/julbar_core.spice
 .include $ROOT/spice/julbar.spice
@@ -7,21 +7,22 @@ Julbar with VTUNE slipped to 0 V and to VDD while awake
 .include $ROOT/benches/harness.spice
 .option num_threads=1
 
-* The macro wakes at VTUNE 0.7 V and raises CLK_OK between 0.5 and 0.75 us over the corners.
-* VTUNE then steps to 0 V at 1.0 us, to VDD at 1.5 us and back to 0.7 V at 2.0 us, each step
-* with a 20 ns edge.
+* The macro wakes at VTUNE 1.2 V, the top of the tune range, and raises CLK_OK between 0.6 and
+* 0.75 us over the corners. VTUNE then steps to 0 V at 1.1 us, to VDD at 1.6 us and back to 1.2 V
+* at 1.9 us, each step with a 20 ns edge. The 0 V hold is the longest, so that the tune tail has
+* decayed at its end.
 vdd VDD 0 {vdd}
 xbench VDD CLK_OUT CLK_OK TANK RES_A RES_B julbar_bench
-+ vtune=0.7 vtune2=0 vtune3={vdd} vtune4=0.7
-+ tune_step=1u tune_step2=1.5u tune_step3=2u
++ vtune=1.2 vtune2=0 vtune3={vdd} vtune4=1.2
++ tune_step=1.1u tune_step2=1.6u tune_step3=1.9u
 xres RES_A RES_B fbar_mbvd
 
 .save v(xbench.PD) v(CLK_OK) v(VDD) v(TANK) v(xbench.xdut.DET)
-.tran 10p 2.3u 0 10p
+.tran 10p 2.1u 0 10p
 .control
 run
-let t_end = 2.3u
-let t_slip = 1u
+let t_end = 2.1u
+let t_slip = 1.1u
 let supply = v(VDD)[0]
 let vh = 0.5*supply
 
@@ -45,6 +46,20 @@ if t_ok < t_slip
 end
 let clk_ok_slip = clk_ok_min_v/supply
 
+* WAKE AT VTUNE 1.2 V
+* TANK over the 5 ns after CLK_OK against TANK settled before the slip. A CLK_OK later than
+* 0.87 us leaves less than 200 ns to settle, and gives no figure.
+meas tran t_pd when v(xbench.PD)=$&vh fall=1
+let t_ok_us_high = (t_ok - t_pd)*1e6
+let early_end = t_ok + 5n
+let settled_start = t_slip - 30n
+let settled_end = t_slip - 10n
+meas tran early_max max v(TANK) from=$&t_ok to=$&early_end
+meas tran early_min min v(TANK) from=$&t_ok to=$&early_end
+meas tran settled_max max v(TANK) from=$&settled_start to=$&settled_end
+meas tran settled_min min v(TANK) from=$&settled_start to=$&settled_end
+let amp_err_db_high = abs(20*log10((early_max - early_min)/(settled_max - settled_min)))
+
 * TANK SWING THROUGH THE SLIP
 * Peak-to-peak TANK over consecutive 5 ns windows (about 11 carrier cycles), smallest kept.
 let tank_slip_vpp = 1e3
@@ -64,7 +79,7 @@ end
 * 300 TANK cycles ending before the next step, counted at VDD.
 let freq = vector(2)*0 - 1
 let point = 0
-foreach window 1.33u 1.83u
+foreach window 1.43u 1.75u
   let t_first = -1
   let t_last = -1
   meas tran t_first when v(TANK)=$&supply rise=1 td=$window
@@ -80,6 +95,12 @@ let f_mhz_zero = freq[0]
 let f_mhz_vdd = freq[1]
 
 echo "slip_run_end = $&slip_run_end"
+if t_ok < t_slip - 230n
+  echo "t_ok_us_high = $&t_ok_us_high"
+  echo "amp_err_db_high = $&amp_err_db_high"
+else
+  echo "no wake figure: CLK_OK rose less than 200 ns before the slip"
+end
 if t_ok < t_slip
   echo "clk_ok_min_v = $&clk_ok_min_v"
   echo "clk_ok_slip = $&clk_ok_slip"

@@ -8,31 +8,22 @@ Julbar tuning by the common-gate current, VTUNE 0.2, 0.7 and 1.2 V
 .include $ROOT/benches/detcopy.spice
 .option num_threads=1
 
-* The macro wakes at VTUNE 0.2 V and is tuned to 0.7 and 1.2 V while awake, then sleeps and wakes
-* again at 1.2 V.
-* The d_cosim logic does not survive a reset, so every point shares one transient.
+* The macro wakes at VTUNE 0.2 V and is tuned to 0.7 and 1.2 V while awake. The slip bench wakes it
+* at 1.2 V.
 vdd VDD 0 {vdd}
 xbench VDD CLK_OUT CLK_OK TANK RES_A RES_B julbar_bench
 + vtune=0.2 vtune2=0.7 vtune3=1.2
-+ tune_step=1.4u tune_step2=2.1u
-+ pd_rise=2.8u pd_fall2=3.1u
++ tune_step=1.4u tune_step2=1.9u
 xres RES_A RES_B fbar_mbvd
-xdetcopy VDD TANK CLK_OK xbench.xdut.sleep KSCALE TRIP julbar_detcopy start_db=-16 rate_db_per_ns=0.025
+* The detector copy has a supply of its own, so that i(vdd) holds the macro alone.
+vdd_copy VDD_COPY 0 {vdd}
+xdetcopy VDD_COPY TANK CLK_OK xbench.xdut.sleep xbench.xdut.xbias.vpf xbench.xdut.xbias.vcas KSCALE TRIP julbar_detcopy start_db=-16 rate_db_per_ns=0.025
 
 .save v(xbench.PD) v(CLK_OK) v(CLK_OUT) v(VDD) i(vdd) v(TANK) v(RES_A) v(xbench.xdut.DET) v(KSCALE) v(TRIP)
 + v(xbench.xdut.xcore.VB_CG) v(xbench.xdut.xcore.xloop.CGS)
-.tran 10p 4.4u 0 10p
+.tran 10p 2.4u 0 10p
 .control
-* The run stops 30 ns after CLK_OK rises for the second time, or reaches 4.4 us and voids the run.
-stop when time > 3.2u
 run
-delete all
-stop when v(CLK_OK) > 0.75
-resume
-let t_stop = time[length(time)-1] + 30n
-delete all
-stop when time > $&t_stop
-resume
 let supply = v(VDD)[0]
 let vh = 0.5*supply
 
@@ -42,18 +33,18 @@ let vpp = vector(3)
 let tank_pp = vector(3)
 let power = vector(3)
 let point = 0
-foreach window 1.25u 1.95u 2.65u
+foreach window 1.3u 1.8u 2.3u
   let start = $window
-  let stop = start + 150n
+  let stop = start + 100n
   let swing_start = stop - 20n
   meas tran t_first when v(CLK_OUT)=$&vh rise=1 td=$&start
-  meas tran t_last when v(CLK_OUT)=$&vh rise=301 td=$&start
+  meas tran t_last when v(CLK_OUT)=$&vh rise=201 td=$&start
   meas tran out_max max v(CLK_OUT) from=$&swing_start to=$&stop
   meas tran out_min min v(CLK_OUT) from=$&swing_start to=$&stop
   meas tran tank_max max v(TANK) from=$&swing_start to=$&stop
   meas tran tank_min min v(TANK) from=$&swing_start to=$&stop
   meas tran idd_avg avg i(vdd) from=$&start to=$&stop
-  let freq[point] = 300/(t_last - t_first)/1e6
+  let freq[point] = 200/(t_last - t_first)/1e6
   let vpp[point] = (out_max - out_min)*1e3
   let tank_pp[point] = tank_max - tank_min
   let power[point] = -idd_avg*supply*1e3
@@ -75,30 +66,15 @@ if maximum(freq) - 2150.6 < fs_inside_mhz
   let fs_inside_mhz = maximum(freq) - 2150.6
 end
 
-* WAKE AT BOTH TUNE ENDS
+* WAKE AT VTUNE 0.2 V
 * The amplitude error compares TANK over the 5 ns after CLK_OK with TANK settled at the same VTUNE.
 meas tran t_pd when v(xbench.PD)=$&vh fall=1
-meas tran t_pd2 when v(xbench.PD)=$&vh fall=2
 meas tran t_ok when v(CLK_OK)=$&vh rise=1
-meas tran t_ok2 when v(CLK_OK)=$&vh rise=2
 let t_ok_us_low = (t_ok - t_pd)*1e6
-let t_ok_us_high = (t_ok2 - t_pd2)*1e6
 let early_end = t_ok + 5n
-let early_end2 = t_ok2 + 5n
 meas tran early_max max v(TANK) from=$&t_ok to=$&early_end
 meas tran early_min min v(TANK) from=$&t_ok to=$&early_end
-meas tran early_max2 max v(TANK) from=$&t_ok2 to=$&early_end2
-meas tran early_min2 min v(TANK) from=$&t_ok2 to=$&early_end2
 let amp_err_db_low = abs(20*log10((early_max - early_min)/tank_pp[0]))
-let amp_err_db_high = abs(20*log10((early_max2 - early_min2)/tank_pp[2]))
-let t_ok_max_us = t_ok_us_low
-if t_ok_us_high > t_ok_us_low
-  let t_ok_max_us = t_ok_us_high
-end
-let amp_err_max_db = amp_err_db_low
-if amp_err_db_high > amp_err_db_low
-  let amp_err_max_db = amp_err_db_high
-end
 
 * DETECTOR MARGIN AT VTUNE 0.2 V
 * Settled TANK amplitude over the amplitude at which the detector copy trips on scaled TANK.
@@ -116,8 +92,8 @@ end
 * DEVICE STRESS AND HEADROOM AT VTUNE 1.2 V
 * Largest junction voltages of M_CG (drain TANK, gate VB_CG, source CGS) and M_SF (drain VDD,
 * gate TANK, source RES_A) over the settled window.
-let stress_start = 2.78u
-let stress_end = 2.8u
+let stress_start = 2.38u
+let stress_end = 2.4u
 let vds_cg = v(TANK) - v(xbench.xdut.xcore.xloop.CGS)
 let vgs_cg = v(xbench.xdut.xcore.VB_CG) - v(xbench.xdut.xcore.xloop.CGS)
 let vgd_cg = v(xbench.xdut.xcore.VB_CG) - v(TANK)
@@ -140,7 +116,7 @@ meas tran res_a_min_v min v(RES_A) from=$&stress_start to=$&stress_end
 
 * CLK_OK HELD WHILE TUNING
 let hold_start = t_ok + 10n
-meas tran clk_ok_hold_min min v(CLK_OK) from=$&hold_start to=2.8u
+meas tran clk_ok_hold_min min v(CLK_OK) from=$&hold_start to=2.4u
 let clk_ok_hold = clk_ok_hold_min/supply
 
 * A window in which CLK_OUT does not swing holds no carrier, and its crossings are noise.
@@ -158,11 +134,7 @@ end
 echo "vpp_min_mv = $&vpp_min_mv"
 echo "power_max_mw = $&power_max_mw"
 echo "t_ok_us_low = $&t_ok_us_low"
-echo "t_ok_us_high = $&t_ok_us_high"
-echo "t_ok_max_us = $&t_ok_max_us"
 echo "amp_err_db_low = $&amp_err_db_low"
-echo "amp_err_db_high = $&amp_err_db_high"
-echo "amp_err_max_db = $&amp_err_max_db"
 if det_margin_db > 0
   echo "det_margin_db = $&det_margin_db"
 else

@@ -15,9 +15,8 @@ growth had gone during the comparator's response, and said nothing about the thr
 
 ## Fix
 
-- The tune, wake and mismatch benches carry a copy of julbar_det and julbar_cmp with its own
-  julbar_bias, woken by the macro's SLEEP and fed by a behavioural source with TANK scaled down by
-  KSCALE. KSCALE starts 16 dB down (12 dB in the mismatch samples) when CLK_OK rises and climbs at
+- The tune, wake and mismatch benches carry a copy of julbar_det and julbar_cmp, woken by the
+  macro's SLEEP and fed by a behavioural source with TANK scaled down by KSCALE. KSCALE starts 16 dB down (12 dB in the mismatch samples) when CLK_OK rises and climbs at
   0.025 dB/ns (tune) or 0.04 dB/ns (wake, mismatch). The copy's DET (TRIP) rises where the scaled amplitude passes the threshold, on
   the same slow-ramp principle as det_threshold_mv in the det bench.
 - The margin is the settled TANK amplitude over KSCALE times the TANK amplitude when TRIP rises. The
@@ -30,6 +29,15 @@ growth had gone during the comparator's response, and said nothing about the thr
 
 The copy loads nothing in the macro. In the mismatch samples it draws its own mismatch, so each
 sample pairs one loop with an independent detector of the same statistics.
+
+The copy first had a julbar_bias of its own, 75 transistors that cost about 40% of a wake run's time
+(493 CPU seconds with it against 302 without the copy, in hand runs of the tt wake deck with trtol
+7, see the note on simulation time). It now takes its two bias currents from replicas of
+julbar_bias's detector and comparator branches (the poly resistor, the VPF-gated device, the VCAS
+cascode and the sleep pull-up), whose gates follow the macro's VPF and VCAS through ideal buffers.
+The copy then runs on the macro's own bias state, and the bias part of its own mismatch comes from
+the eight replica devices alone. `signoff sim signoff/julbar.toml wake --corner tt` then took 396
+CPU seconds and read 10.34 dB, as the copy with its own bias did (10.34 dB).
 
 ## Figures
 

@@ -38,18 +38,22 @@ case that stops the simulator.
 
 ## Slip bench
 
-The slip bench wakes the macro at VTUNE 0.7 V, steps VTUNE to 0 V at 1.0 us, to VDD at 1.5 us and
-back to 0.7 V at 2.0 us, and ends at 2.3 us. It prints the lowest CLK_OK after its first rise, the
-smallest TANK swing over 5 ns windows from 1.0 us on, the frequency over 300 cycles at the end of
-each hold and a flag that the run reached its end. A deck in which CLK_OK has not risen by 1.0 us
-prints no CLK_OK figure.
+The slip bench wakes the macro at VTUNE 1.2 V, steps VTUNE to 0 V at 1.1 us, to VDD at 1.6 us and
+back to 1.2 V at 1.9 us, and ends at 2.1 us. It prints the lowest CLK_OK after its first rise, the
+smallest TANK swing over 5 ns windows from the first step on, the frequency over 300 cycles at the
+end of the 0 V hold and inside the VDD hold, and a flag that the run reached its end. It also gives
+the wake time and the TANK amplitude error at CLK_OK for the top of the tune range, against TANK
+just before the first step, which the tune bench no longer runs (see the note on simulation time).
+A deck in which CLK_OK has not risen by 0.87 us prints no wake figure, and one in which it has not
+risen by 1.1 us no CLK_OK figure.
 
 The swing row asks for 0.51 Vpp. The det_threshold row admits a threshold of up to 180 mV peak
 (0.36 Vpp), and the 3 dB above it are the margin of the detector_margin row.
 
 ## Figures
 
-`signoff sim signoff/julbar.toml slip --corner C`. At the time of these runs the configuration took
+`signoff sim signoff/julbar.toml slip --corner C`, on the former version of the bench, which woke at
+VTUNE 0.7 V, held each level for 500 ns and ended at 2.3 us. At the time of these runs the configuration took
 julbar_loop, julbar_tune and julbar_pdsw from their extracted layouts (capacitance only) and every
 other block from its schematic.
 
