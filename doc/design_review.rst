@@ -48,7 +48,9 @@ passives high) and ff (1.98 V, 85 C, passives low).
      - high
      - Matched replica detector. The replica gate sits at VREF and the detector gate at 21/22 VREF, so the
        threshold is an amplitude (about 145 mV peak at VREF 1.2 V).
-     - det bench at tt, ss and ff (139 to 152 mV). Wake at the crossings: not yet run.
+     - det bench at tt, ss and ff (139 to 152 mV). Wake at the five crossings (doc/crossings.md at
+       commit fd21f61, extracted core): CLK_OK after 0.49 to 0.67 us, detector-copy margin 6.4 to
+       13.5 dB at VTUNE 0.7 V.
    * - 5
      - d_cosim bridges at default levels leave the logic at X.
      - high
@@ -250,6 +252,14 @@ crossings table is named.
    * - The loopgain bench looked for the zero-phase point below 2.18 GHz, which the ff crossings pass.
      - low
      - The window reaches 2.25 GHz.
+   * - On the extracted core (doc/crossings.md at commit fd21f61, nomot added) the motional gain at
+       VTUNE 0.2 V is 1.165 at ss, 1.62 V and 85 C, against 1.390 on the schematic. The static path
+       still passes 1 at ff, 1.98 V and -40 C (1.163), where nomot oscillates (859 mVpp).
+     - high
+     - Not fixed (pending rows crossing-motional-gain and crossing-static-oscillation, note on the
+       start margin at the hot slow crossing). The wake bench there raises CLK_OK after 0.67 us.
+       wake_tails_settled (0.22 to 0.99%) and pdsw_clamp_time (at most 90.3 ns) now hold at every
+       crossing.
 
 A fresh reviewer, given only the specification, the plan and the changed paragraph on the 64-count
 qualifier, worked the change through by hand. Its findings:
@@ -264,9 +274,9 @@ qualifier, worked the change through by hand. Its findings:
    * - The count was sized on one corner and tune point. The first cut's ss wake was 2.4 to 2.8 dB
        short, and slow tails at ss could need more than 64 counts.
      - high
-     - Size the count from runs at every corner and tune end. The wake (VTUNE 0.7 V), tune (0.2 and
-       1.2 V) and mismatch (0.2 V) benches now run with 64 counts on the extracted core; their figures
-       are in the README. The ss tails are no longer slow, because MFL and MFT short the filters.
+     - Size the count from runs at every corner and tune end. The wake (VTUNE 0.7 V), tune (0.2 V),
+       slip (1.2 V, before the slip) and mismatch (0.2 V) benches now run with 64 counts on the
+       extracted core; their figures are in the README. The ss tails are no longer slow, because MFL and MFT short the filters.
    * - A PD pulse of 30 to 50 ns while awake leaves DET high, and CLK_OK rises 64 counts after PD
        falls while the tails recharge.
      - medium

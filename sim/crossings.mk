@@ -1,5 +1,5 @@
 # CROSSINGS
-# Kept out of make test and CI. A full run takes about half an hour on two cores.
+# Kept out of make test and CI. A full run takes about 80 CPU minutes, 17 minutes at five jobs.
 CROSSINGS_JOBS ?= 2
 
 .PHONY: crossings

@@ -39,3 +39,10 @@ No circuit was changed. The static path needs less gain above the tank at ff and
 for example a series element that rolls the follower off above 2.5 GHz, or a tank whose selectivity
 does not move with the MIM corner. The nomot bench is not part of this target, and is worth running
 at ff_1v98_m40c after any change.
+
+## On the extracted core
+
+`make crossings` at commit fd21f61 ran the same cases on the drawn loop, with the nomot bench added
+at every crossing. The static path gain (VTUNE 1.2 V) is 1.163 at ff_1v98_m40c, 0.806 at ss_low_rc,
+0.743 at ff_high_rc, 0.7003 at ff_1v62_85c and 0.678 at ss_1v62_85c. The nomot bench oscillates at
+ff_1v98_m40c (TANK 859 mVpp, DET at 1.98 V) and stays below 5 mVpp at the four other crossings.

@@ -26,3 +26,13 @@ switches in the core configuration, which this target does not run.
 
 No circuit was changed. Doubling the width of MCL and MCT would roughly halve the on-resistance and
 both the time and the final level.
+
+## On the extracted core
+
+`make crossings` at commit fd21f61 ran the pdsw bench on the extracted switches, as the core
+configuration does. clamp_ns reads 90.3 ns at ss_1v62_85c and 34.7 to 65.6 ns at the other
+crossings, so the row holds at every crossing. The bench's loads no longer match the drawn loop's
+mirror filters (about 5.2 kOhm at tt for their res_high_po of 0.69 by 10 um in a scratch operating
+point, instead of 18 kOhm, and 8 pF of MIM plus the tail gates instead of 20 pF), and the bench
+keeps the diode current on while the bias stops in sleep. That bench is listed in signoff/pending
+for renewal.

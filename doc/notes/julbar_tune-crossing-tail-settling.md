@@ -28,3 +28,10 @@ the wake run alone, and the unit line itself was not probed here.
 
 No circuit was changed. The fast-settle replica would have to leave PTF closer to its final level,
 or the window would have to last until CLK_OK rises.
+
+## With the 64-count qualifier on the extracted core
+
+`make crossings` at commit fd21f61 (64-count logic, extracted loop, tune converter and power-down
+switches) gave wake_tails_settled 0.22% at ss_1v62_85c, 0.37% at ff_1v62_85c, 0.99% at
+ff_1v98_m40c, 0.29% at ss_low_rc and 0.56% at ff_high_rc, all within 2%. The longer count gives the
+tails time to settle before CLK_OK rises, so the row holds at every crossing without a circuit change.
