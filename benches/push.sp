@@ -14,14 +14,14 @@ xbench VDD CLK_OUT CLK_OK TANK RES_A RES_B julbar_bench vtune=0.7 vsup=1.8
 xres RES_A RES_B fbar_mbvd
 
 .save v(CLK_OUT) v(CLK_OK)
-.tran 10p 1.9u 0 10p
+.tran 10p 1.75u 0 10p
 .control
 run
 meas tran low_first when v(CLK_OUT)=0.81 rise=1 td=1.05u
 meas tran low_last when v(CLK_OUT)=0.81 rise=301 td=1.05u
-meas tran high_first when v(CLK_OUT)=0.99 rise=1 td=1.75u
-meas tran high_last when v(CLK_OUT)=0.99 rise=301 td=1.75u
-meas tran clk_ok_min min v(CLK_OK) from=1.05u to=1.9u
+meas tran high_first when v(CLK_OUT)=0.99 rise=1 td=1.6u
+meas tran high_last when v(CLK_OUT)=0.99 rise=301 td=1.6u
+meas tran clk_ok_min min v(CLK_OK) from=1.05u to=1.75u
 let f_mhz_low = 300/(low_last - low_first)/1e6
 let f_mhz_high = 300/(high_last - high_first)/1e6
 let mhz_per_v = abs(f_mhz_high - f_mhz_low)/(1.98 - 1.62)

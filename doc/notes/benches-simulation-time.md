@@ -64,3 +64,37 @@ machine. Both are over the 30-minute and 180 CPU-minute budgets, and the run is 
 The mismatch runs have since been cut to 250 ns after CLK_OK, and that change has not been timed
 in a whole run. The largest parts are the eight mismatch samples, the three tune runs (about 20 CPU
 minutes each at tt on an unloaded machine) and the three slip runs.
+
+## Fourth cut
+
+The clean-clone run of `bash .ci/run` at commit d884edc passed (SIGNOFF OPEN for julbar, PASS for
+julbar_core) in 46 min 56 s of wall time and 282 CPU minutes, with three scratch simulations on the
+machine for part of it. The run folders gave each run's wall time, which on a full machine is close
+to its CPU time: tune 28 to 32 minutes a corner, sleep 15 to 17, slip 13 to 15, push 10, wake 9,
+each mismatch sample 7 to 8, nomot 5 to 6, and every block bench under a minute.
+
+These changes followed, none of which moves a limit or a corner:
+- The detector copy had a julbar_bias of its own, 75 transistors beside the macro's 340 or so. It
+  now takes its two bias currents from eight replica devices (note on the detector margin). Hand
+  runs of the tt wake deck took 493 CPU seconds with the old copy and 302 without any copy, and the
+  signoff run with the new copy 396 (all three with trtol 7, see below).
+- The tune bench no longer sleeps and wakes again at VTUNE 1.2 V. The slip bench now wakes at 1.2 V
+  and gives that wake time and amplitude error before its first step. The tune bench holds each
+  point 400 ns before a 100 ns window of 200 carrier cycles and ends at 2.4 us instead of 3.8 us.
+- The sleep bench raises PD at 0.9 us and averages the supply current from 1.4 to 1.7 us after it,
+  ending at 2.6 us instead of 6.2 us. A scratch copy of the ff deck with PD at 1.2 us read 0.386 uA
+  at the same distance from PD and 0.354 uA 4 us after it, so the figure now reads about 9% high.
+- The nomot bench reads TANK 250 to 300 ns after its bump and ends at 0.9 us instead of 1.5 us.
+- The slip bench holds VDD for 300 ns and the return to 1.2 V for 200 ns, and ends at 2.1 us.
+- The wake bench runs 400 ns after CLK_OK instead of 500 ns, and the push bench ends at 1.75 us
+  instead of 1.9 us.
+- signoff starts its runs in the order of the rows, so the slip rows now come first among the own
+  rows. In the run below they had started 16 minutes in, and slip at ff was the last run to end.
+
+Tried and dropped: ngspice lowers trtol from 7 to 1 in a deck that holds XSPICE devices, and
+`set xtrtol=7` restores it. That cut the tt wake deck from 563 to 493 CPU seconds with the same
+figures (2.6% fewer time points), but the sleep bench then stopped with time-reversal errors from
+the Icarus shim of d_cosim, which cannot step back when ngspice rejects a time point.
+
+The clean-clone run at commit 2710af4, with every change above but the last two, passed in
+30 min 9 s of wall time and 178.5 CPU minutes of user time (1.8 minutes of system time).

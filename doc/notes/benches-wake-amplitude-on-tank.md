@@ -11,7 +11,7 @@ below its final amplitude. The row could not fail.
 The wake, tune and mismatch benches compare TANK over the 5 ns after CLK_OK with TANK settled at the
 same VTUNE. The CLK_OUT swing is kept as an own figure (clk_out_amp_err_db), and the frequency over
 the 20 TANK cycles after CLK_OK against the final frequency is an own row (f_err_ok_mhz). The wake
-run stops 500 ns after CLK_OK, and final_drift_db, the TANK change over its last 200 ns, shows that
+run stops 400 ns after CLK_OK, and final_drift_db, the TANK change over its last 200 ns, shows that
 the final amplitude is settled.
 
 ## Shown to fail
