@@ -47,57 +47,55 @@ notes are in `doc/blocks/`, design failures met on the way in `doc/notes/`, and 
 The loop, the tune converter and the power-down switches are drawn in Magic (`layout/`), and every
 macro and block bench simulates them from their extracted layouts (capacitance only, parallel
 fingers merged by `scripts/merge_parallel.py`). The bias, buffer, detector, comparator and
-prescaler are simulated from their schematics, and the logic through d_cosim. The figures below are
-from `signoff sim signoff/julbar.toml BENCH --corner C` on that netlist, one bench and corner a run,
-with the 64-count qualifier; the wake figures at ss and ff and the slip figures came from the same
-extraction with one line per finger. The transient benches run at a 10 ps step, which reads the carrier about 3 MHz
-low. Nothing here comes from the model yet.
+prescaler are simulated from their schematics, and the logic through d_cosim with the 64-count
+qualifier. The figures below come from the clean-clone run of `bash .ci/run` at commit d3d915a
+(`signoff run signoff/julbar.toml`). The transient benches run at a 10 ps step, which reads the
+carrier about 3 MHz low. Nothing here comes from the model yet.
 
 | Row | Specification | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| wake_time | at most 2 us | 0.55 us | 0.60 us | 0.49 us | wake |
-| wake_amplitude (on TANK) | at most 1 dB | 0.04 dB | 0.02 dB | 0.05 dB | wake |
-| frequency_typical | 2135.6 to 2165.6 MHz at tt | 2148.6 MHz | | | wake |
-| frequency | 2100.6 to 2200.6 MHz | 2148.6 MHz | 2130.2 MHz | 2162.5 MHz | wake |
-| wake_time_mismatch | at most 2 us, 8 samples at tt | 0.63 to 0.64 us (VTUNE 0.2 V) | | | mismatch |
-| tune_span | at least 8 MHz | 10.8 MHz | 9.9 MHz | 12.6 MHz | tune |
-| output_swing | at least 400 mVpp | 1886 mVpp | 1615 mVpp | 2061 mVpp | tune |
-| active_power | at most 18 mW at tt | 17.6 mW | | | tune |
-| wake_time_over_tune (own) | at most 2 us | 0.63 us | 0.72 us | 0.58 us | tune |
-| wake_amplitude_over_tune (own) | at most 1 dB | 0.02 dB | 0.11 dB | 0.54 dB | tune |
+| wake_time | at most 2 us | 0.58 us | 0.64 us | 0.52 us | wake |
+| wake_amplitude (on TANK) | at most 1 dB | 0.02 dB | 0.00 dB | 0.04 dB | wake |
+| frequency_typical | 2135.6 to 2165.6 MHz at tt | 2148.5 MHz | | | wake |
+| frequency | 2100.6 to 2200.6 MHz | 2148.5 MHz | 2130.1 MHz | 2162.3 MHz | wake |
+| wake_time_mismatch | at most 2 us, 8 samples at tt | 0.70 to 0.76 us (VTUNE 0.2 V) | | | mismatch |
+| tune_span | at least 8 MHz | 10.6 MHz | 9.7 MHz | 12.5 MHz | tune |
+| output_swing | at least 400 mVpp | 1884 mVpp | 1613 mVpp | 2059 mVpp | tune |
+| active_power | at most 18 mW at tt | 17.2 mW | | | tune |
+| wake_time_tune_low (own, VTUNE 0.2 V) | at most 2 us | 0.74 us | 0.77 us | 0.63 us | tune |
+| wake_time_tune_high (own, VTUNE 1.2 V) | at most 2 us | 0.54 us | 0.61 us | 0.49 us | slip |
+| wake_amplitude_tune_low (own) | at most 1 dB | 0.00 dB | 0.02 dB | 0.38 dB | tune |
+| wake_amplitude_tune_high (own) | at most 1 dB | 0.02 dB | 0.01 dB | 0.05 dB | slip |
 | detector_margin (own) | at least 3 dB | 6.4 dB | 4.1 dB | 8.7 dB | tune |
-| device_stress (own) | at most 1.95 V | 1.81 V | 1.68 V | 1.85 V | tune |
+| device_stress (own) | at most 1.95 V | 1.81 V | 1.67 V | 1.85 V | tune |
 | follower_headroom (own) | at least 0.25 V | 0.73 V | 0.52 V | 0.86 V | tune |
-| series_resonance_in_range (own, stretch) | at least 0 MHz | 4.4 MHz | -12.5 MHz | -7.0 MHz | tune |
-| pushing | at most 10 MHz/V at tt | 6.3 MHz/V | | | push |
-| sleep_current | at most 2 uA | 0.012 uA | 0.008 uA | 0.37 uA | sleep |
-| no_motional_oscillation | at most 10 mVpp | 3.7 mVpp | 3.0 mVpp | 3.7 mVpp | nomot |
+| series_resonance_in_range (own, stretch) | at least 0 MHz | 4.4 MHz | -12.7 MHz | -7.0 MHz | tune |
+| pushing | at most 10 MHz/V at tt | 6.7 MHz/V | | | push |
+| sleep_current | at most 2 uA | 0.031 uA | 0.023 uA | 0.38 uA | sleep |
+| no_motional_oscillation | at most 10 mVpp | 4.7 mVpp | 3.7 mVpp | 4.8 mVpp | nomot |
 | motional_loop_gain (own) | at least 1.3 | 1.59 | 1.44 | 1.61 | loopgain |
 | static_loop_gain (own) | at most 0.7 | 0.76, open | 0.72, open | 0.81, open | loopgain |
-| wake_frequency_at_ok (own) | at most 2 MHz | 0.02 MHz | 0.00 MHz | 0.04 MHz | wake |
-| wake_tails_settled (own) | at most 2% | 0.47% | 0.59% | 0.72% | wake |
+| wake_frequency_at_ok (own) | at most 2 MHz | 0.01 MHz | 0.01 MHz | 0.01 MHz | wake |
+| wake_tails_settled (own) | at most 2% | 0.37% | 0.44% | 0.48% | wake |
 | slip_clk_ok_held (own) | at least 0.9 of VDD | 1.00 | 1.00 | 1.00 | slip |
-| slip_tank_swing (own) | at least 0.51 Vpp | 0.640 Vpp | 0.506 Vpp, open | 0.728 Vpp | slip |
+| slip_tank_swing (own) | at least 0.51 Vpp | 0.643 Vpp | 0.509 Vpp, open | 0.730 Vpp | slip |
 | phase_noise_1m | at most -112 dBc/Hz | not built (model) | | | model |
 
-With 8 fixed-seed mismatch samples at tt and VTUNE 0.2 V (mismatch bench, extracted core, runs of
-400 ns after CLK_OK), wake_time_mismatch reads 0.63 to 0.64 us, the TANK amplitude error 0.005 to
-0.024 dB and the detector margin 5.07 to 7.70 dB.
+With 8 fixed-seed mismatch samples at tt and VTUNE 0.2 V (mismatch bench, runs of 250 ns after
+CLK_OK), the TANK amplitude error reads 0.00 to 0.004 dB and the detector margin 5.03 to 6.97 dB.
 
-sleep_current excludes the logic's leakage. The drawn blocks are also signed off alone by `signoff
-run signoff/julbar_core.toml` (DRC clean in Magic and KLayout, LVS match, one row each, and a planted
-layout fault that LVS catches). `make crossings` runs the short block benches, loopgain and wake at
-five crossings of process, supply, temperature and passives and writes `doc/crossings.md`. Its last
-run was on the schematic with the 32-count qualifier and found the static path oscillating at ff,
-1.98 V and -40 C. Every row not met and every part not built is in `signoff/pending` with its best
-figure and reason.
+sleep_current excludes the logic's leakage, and the bench averages it 1.4 to 1.7 us after PD rises,
+where it still reads about 9% high at ff. The drawn blocks are also signed off alone by `signoff
+run signoff/julbar_core.toml` (DRC clean in Magic and KLayout, LVS match, one row each, and a
+planted layout fault that LVS catches). `make crossings` runs the short block benches, loopgain,
+nomot and wake at five crossings of process, supply, temperature and passives on the extracted
+core and writes `doc/crossings.md`. Its last run (commit fd21f61) found the static path oscillating
+at ff, 1.98 V and -40 C, and a motional gain of 1.165 at ss, 1.62 V and 85 C. Every row not met and
+every part not built is in `signoff/pending` with its best figure and reason.
 
-The last clean-clone run of `bash .ci/run` ended with SIGNOFF FAIL for julbar on two items that
-have been mended since and not run again in a whole run: a pending row on the mismatch detector
-margin under which nothing failed (5.07 to 7.70 dB in that run), and the planted bias start-up
-fault, whose ss run printed no figure (the bias bench now prints the whole wake window as the start
-time when the reference never starts, 2999 ns at ss in a scratch copy with the fault). julbar_core
-ended with SIGNOFF PASS. That run took 41 min 46 s and 268 CPU minutes, over the CI budget.
+That clean-clone run passed, with SIGNOFF OPEN for julbar and SIGNOFF PASS for julbar_core. It took
+30 min 41 s of wall time and 186 CPU minutes of user time, just over the CI budget of 30 minutes
+and 180 CPU minutes, which stays listed as open.
 
 ## Build and test
 

@@ -98,3 +98,12 @@ the Icarus shim of d_cosim, which cannot step back when ngspice rejects a time p
 
 The clean-clone run at commit 2710af4, with every change above but the last two, passed in
 30 min 9 s of wall time and 178.5 CPU minutes of user time (1.8 minutes of system time).
+
+The clean-clone run at commit d3d915a, with all of them, passed (SIGNOFF OPEN for julbar, SIGNOFF
+PASS for julbar_core) in 30 min 41 s of wall time and 186 CPU minutes of user time (1.8 minutes of
+system time), so both figures are still just over the 30-minute and 180 CPU-minute budgets, and the
+CPU time moved by 4% between the two runs. Its runs took 14.5 to 16 minutes for tune, 10 to 12 for
+slip, 9 for push, 6.5 to 7.5 for sleep, 5.5 to 6.5 for wake, 5.3 to 6 for each mismatch sample and
+3.5 for nomot. The slip runs started 16 to 18 minutes in, behind the eight mismatch samples, whose
+row is locked and so comes before every own row, and slip at ff ended last. The run stays listed in
+signoff/pending.

@@ -71,6 +71,10 @@ ITUNE is already zero at 0.2 V, so this is also the settled swing at the low end
 the 4 mV shortfall at ss belongs to the detector margin at the low tune end rather than to the slip.
 The swing grows back after each return to the range, and CLK_OK stays high throughout.
 
+With the present bench (wake at 1.2 V, end at 2.1 us), the clean-clone CI run at commit d3d915a gave
+tank_slip_vpp 0.643, 0.509 and 0.730 Vpp at tt, ss and ff, clk_ok_slip 1.00 at every corner, and
+CLK_OK 0.54, 0.61 and 0.49 us after PD at VTUNE 1.2 V.
+
 ## Check of the rows
 
 Two scratch copies of the slip bench, not kept, each ran once at tt on the schematic netlists:
