@@ -169,7 +169,7 @@ VERDICT = re.compile(r"^row (\w+), (met|missed) on the (\w+)")
 
 def parse(run):
     text = run.log.read_text(errors="replace").splitlines()
-    figures, verdicts, netlists, said = {}, {}, set(), ""
+    figures, verdicts, said = {}, {}, ""
     for line in text:
         head, colon, tail = line.partition(": ")
         if colon and head.split(" ")[0] == run.bench and "mismatch" not in head.split(" "):
@@ -181,7 +181,6 @@ def parse(run):
         match = VERDICT.match(line)
         if match:
             verdicts[match[1]] = match[2] == "met"
-            netlists.add(match[3])
     # signoff shortens a long line ("and 9 more"), so the values come from the deck's own log.
     # A voided run keeps what the deck printed before it stopped, so those figures are listed too.
     logs = sorted((run.out / "spec" / run.bench).glob("*/run.log"))
@@ -204,13 +203,12 @@ def parse(run):
         with table.open() as handle:
             for entry in csv.DictReader(handle):
                 values[entry["row"]] = entry["value"]
-                netlists.add(entry["netlist"])
     reason = ""
     if voided:
         errors = [line for line in text if re.search(r"error|void|fail|timed? ?out", line, re.I)]
         reason = said or (errors or text[-1:] or ["no output"])[-1].strip()
         reason = re.sub(r"; see \S+$", "", reason)
-    return figures, verdicts, values, netlists, reason, voided
+    return figures, verdicts, values, reason, voided
 
 
 def numbers(text):
@@ -242,7 +240,7 @@ def limit_text(row):
 
 # TABLE
 def records(run, rows, printed):
-    figures, verdicts, values, netlists, reason, voided = parse(run)
+    figures, verdicts, values, reason, voided = parse(run)
     crossing = run.crossing.name
     out = []
     if voided:
