@@ -82,6 +82,7 @@ Two scratch copies of the slip bench, not kept, each ran once at tt on the schem
   read 0.00007 Vpp, and the transient stopped at 1.35 us, so slip_run_end read 0.
 - CLK_OK shorted to VSS from 1.1 to 1.2 us: clk_ok_slip read -0.045 while the other figures held
   (swing 0.733 Vpp), and the run reached its end.
-- The wake figures at VTUNE 1.2 V: a scratch copy of the present tt slip deck with julbar_wake's
-  count cut to 4 raised CLK_OK after 0.32 us and read amp_err_db_high 1.57 dB, which fails
-  wake_amplitude_tune_high (1 dB at most).
+
+A third scratch copy, of the present tt slip deck on the extracted core, had julbar_wake's count
+cut to 4. It raised CLK_OK after 0.32 us and read amp_err_db_high 1.57 dB, which fails
+wake_amplitude_tune_high (1 dB at most).
