@@ -93,9 +93,10 @@ core and writes `doc/crossings.md`. Its last run (commit fd21f61) found the stat
 at ff, 1.98 V and -40 C, and a motional gain of 1.165 at ss, 1.62 V and 85 C. Every row not met and
 every part not built is in `signoff/pending` with its best figure and reason.
 
-That clean-clone run passed, with SIGNOFF OPEN for julbar and SIGNOFF PASS for julbar_core. It took
-30 min 41 s of wall time and 186 CPU minutes of user time, just over the CI budget of 30 minutes
-and 180 CPU minutes, which stays listed as open.
+That clean-clone run passed, with SIGNOFF OPEN for julbar and SIGNOFF PASS for julbar_core, in
+30 min 41 s of wall time and 186 CPU minutes of user time. A later one at commit 2d098d5, with the
+same benches, passed in 29 min 3 s and 183 CPU minutes. The CPU time is still just over the CI
+budget of 180 CPU minutes, which stays listed as open.
 
 ## Build and test
 
