@@ -108,7 +108,7 @@ slip, 9 for push, 6.5 to 7.5 for sleep, 5.5 to 6.5 for wake, 5.3 to 6 for each m
 row is locked and so comes before every own row, and slip at ff ended last. The run stays listed in
 signoff/pending.
 
-A third clean-clone run, at commit 2d098d5 (documents and the crossings script changed since
+A further clean-clone run, at commit 2d098d5 (documents and the crossings script changed since
 d3d915a, no bench), passed the same way in 29 min 3 s of wall time and 183 CPU minutes of user time
 (1.8 minutes of system time). The wall time is within its budget there, and the CPU time is still
 about 2% over.
