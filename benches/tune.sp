@@ -15,9 +15,7 @@ xbench VDD CLK_OUT CLK_OK TANK RES_A RES_B julbar_bench
 + vtune=0.2 vtune2=0.7 vtune3=1.2
 + tune_step=1.4u tune_step2=1.9u
 xres RES_A RES_B fbar_mbvd
-* The detector copy has a supply of its own, so that i(vdd) holds the macro alone.
-vdd_copy VDD_COPY 0 {vdd}
-xdetcopy VDD_COPY TANK CLK_OK xbench.xdut.sleep xbench.xdut.xbias.vpf xbench.xdut.xbias.vcas KSCALE TRIP julbar_detcopy start_db=-16 rate_db_per_ns=0.025
+xdetcopy VDD TANK CLK_OK xbench.xdut.sleep xbench.xdut.xbias.vpf xbench.xdut.xbias.vcas KSCALE TRIP julbar_detcopy start_db=-16 rate_db_per_ns=0.025
 
 .save v(xbench.PD) v(CLK_OK) v(CLK_OUT) v(VDD) i(vdd) v(TANK) v(RES_A) v(xbench.xdut.DET) v(KSCALE) v(TRIP)
 + v(xbench.xdut.xcore.VB_CG) v(xbench.xdut.xcore.xloop.CGS)

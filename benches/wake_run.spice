@@ -11,9 +11,7 @@
 vdd VDD 0 {vdd}
 xbench VDD CLK_OUT CLK_OK TANK RES_A RES_B julbar_bench vtune={wake_vtune}
 xres RES_A RES_B fbar_mbvd
-* The detector copy has a supply of its own, so that i(vdd) holds the macro alone.
-vdd_copy VDD_COPY 0 {vdd}
-xdetcopy VDD_COPY TANK CLK_OK xbench.xdut.sleep xbench.xdut.xbias.vpf xbench.xdut.xbias.vcas KSCALE TRIP julbar_detcopy start_db={det_start_db} rate_db_per_ns=0.04
+xdetcopy VDD TANK CLK_OK xbench.xdut.sleep xbench.xdut.xbias.vpf xbench.xdut.xbias.vcas KSCALE TRIP julbar_detcopy start_db={det_start_db} rate_db_per_ns=0.04
 
 * run length after CLK_OK, in ns, read back by the control block
 vextend wake_extend 0 {wake_extend*1e9}
