@@ -94,9 +94,10 @@ at ff, 1.98 V and -40 C, and a motional gain of 1.165 at ss, 1.62 V and 85 C. Ev
 every part not built is in `signoff/pending` with its best figure and reason.
 
 That clean-clone run passed, with SIGNOFF OPEN for julbar and SIGNOFF PASS for julbar_core, in
-30 min 41 s of wall time and 186 CPU minutes of user time. A later one at commit 2d098d5, with the
-same benches, passed in 29 min 3 s and 183 CPU minutes. The CPU time is still just over the CI
-budget of 180 CPU minutes, which stays listed as open.
+30 min 41 s of wall time and 186 CPU minutes of user time. Later runs with the same benches passed in
+29 min 3 s and 183 CPU minutes (commit 2d098d5) and in 28 min 13 s and 173 CPU minutes (commit
+a2563b0). The CPU time moves by several per cent from run to run around the CI budget of 180 CPU
+minutes, which stays listed as open.
 
 ## Build and test
 

@@ -112,3 +112,9 @@ A further clean-clone run, at commit 2d098d5 (documents and the crossings script
 d3d915a, no bench), passed the same way in 29 min 3 s of wall time and 183 CPU minutes of user time
 (1.8 minutes of system time). The wall time is within its budget there, and the CPU time is still
 about 2% over.
+
+The detector copy then drew from a copy of VDD inside its own subcircuit instead of a second
+supply in each bench, with the same figures (tt wake: 0.581606 us, 10.3432 dB). The clean-clone run
+at that commit, a2563b0, passed in 28 min 13 s of wall time and 173 CPU minutes of user time
+(1.7 minutes of system time), within both budgets. Across the last three runs of the same benches
+the CPU time spread from 173 to 186 minutes, so the budget holds with no margin and stays listed.
