@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by xschem/gen/julbar_bias.py from its device table} -400 -580 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -520 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -500 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -400 -480 0 0 {name=p3 lab=SLEEP}

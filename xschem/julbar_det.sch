@@ -144,96 +144,11 @@ C {lab_pin.sym} 1200 -1170 0 0 {name=l58 lab=VSS}
 T {estimated wire loads, not devices} 580 -1140 0 0 0.2 0.2 {}
 T {REFERENCE DIVIDER} 2080 -980 0 0 0.4 0.4 {}
 T {21 of 22 equal units: the detector gate sits VREF/22 below the replica} 2080 -1020 0 0 0.2 0.2 {}
-T {RD0 to RD21 and their labels are typed out by xschem/gen/det_divider.py} 2080 -1060 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 -900 0 0 {name=RD0 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 -930 0 0 {name=l100 lab=VREF}
-C {lab_pin.sym} 2100 -870 0 0 {name=l101 lab=tap}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2100 -900 0 0 {name=RD[0:21] L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2100 -930 0 0 {name=l100 lab=VREF,tap,div[1:20]}
+C {lab_pin.sym} 2100 -870 0 0 {name=l101 lab=tap,div[1:20],div_foot}
 C {lab_pin.sym} 2080 -900 0 0 {name=l102 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2300 -900 0 0 {name=RD1 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2300 -930 0 0 {name=l103 lab=tap}
-C {lab_pin.sym} 2300 -870 0 0 {name=l104 lab=div1}
-C {lab_pin.sym} 2280 -900 0 0 {name=l105 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2500 -900 0 0 {name=RD2 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2500 -930 0 0 {name=l106 lab=div1}
-C {lab_pin.sym} 2500 -870 0 0 {name=l107 lab=div2}
-C {lab_pin.sym} 2480 -900 0 0 {name=l108 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2700 -900 0 0 {name=RD3 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2700 -930 0 0 {name=l109 lab=div2}
-C {lab_pin.sym} 2700 -870 0 0 {name=l110 lab=div3}
-C {lab_pin.sym} 2680 -900 0 0 {name=l111 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2900 -900 0 0 {name=RD4 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2900 -930 0 0 {name=l112 lab=div3}
-C {lab_pin.sym} 2900 -870 0 0 {name=l113 lab=div4}
-C {lab_pin.sym} 2880 -900 0 0 {name=l114 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3100 -900 0 0 {name=RD5 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3100 -930 0 0 {name=l115 lab=div4}
-C {lab_pin.sym} 3100 -870 0 0 {name=l116 lab=div5}
-C {lab_pin.sym} 3080 -900 0 0 {name=l117 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3300 -900 0 0 {name=RD6 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3300 -930 0 0 {name=l118 lab=div5}
-C {lab_pin.sym} 3300 -870 0 0 {name=l119 lab=div6}
-C {lab_pin.sym} 3280 -900 0 0 {name=l120 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3500 -900 0 0 {name=RD7 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3500 -930 0 0 {name=l121 lab=div6}
-C {lab_pin.sym} 3500 -870 0 0 {name=l122 lab=div7}
-C {lab_pin.sym} 3480 -900 0 0 {name=l123 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3700 -900 0 0 {name=RD8 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3700 -930 0 0 {name=l124 lab=div7}
-C {lab_pin.sym} 3700 -870 0 0 {name=l125 lab=div8}
-C {lab_pin.sym} 3680 -900 0 0 {name=l126 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3900 -900 0 0 {name=RD9 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3900 -930 0 0 {name=l127 lab=div8}
-C {lab_pin.sym} 3900 -870 0 0 {name=l128 lab=div9}
-C {lab_pin.sym} 3880 -900 0 0 {name=l129 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4100 -900 0 0 {name=RD10 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 4100 -930 0 0 {name=l130 lab=div9}
-C {lab_pin.sym} 4100 -870 0 0 {name=l131 lab=div10}
-C {lab_pin.sym} 4080 -900 0 0 {name=l132 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2100 -600 0 0 {name=RD11 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2100 -630 0 0 {name=l133 lab=div10}
-C {lab_pin.sym} 2100 -570 0 0 {name=l134 lab=div11}
-C {lab_pin.sym} 2080 -600 0 0 {name=l135 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2300 -600 0 0 {name=RD12 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2300 -630 0 0 {name=l136 lab=div11}
-C {lab_pin.sym} 2300 -570 0 0 {name=l137 lab=div12}
-C {lab_pin.sym} 2280 -600 0 0 {name=l138 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2500 -600 0 0 {name=RD13 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2500 -630 0 0 {name=l139 lab=div12}
-C {lab_pin.sym} 2500 -570 0 0 {name=l140 lab=div13}
-C {lab_pin.sym} 2480 -600 0 0 {name=l141 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2700 -600 0 0 {name=RD14 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2700 -630 0 0 {name=l142 lab=div13}
-C {lab_pin.sym} 2700 -570 0 0 {name=l143 lab=div14}
-C {lab_pin.sym} 2680 -600 0 0 {name=l144 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2900 -600 0 0 {name=RD15 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 2900 -630 0 0 {name=l145 lab=div14}
-C {lab_pin.sym} 2900 -570 0 0 {name=l146 lab=div15}
-C {lab_pin.sym} 2880 -600 0 0 {name=l147 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3100 -600 0 0 {name=RD16 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3100 -630 0 0 {name=l148 lab=div15}
-C {lab_pin.sym} 3100 -570 0 0 {name=l149 lab=div16}
-C {lab_pin.sym} 3080 -600 0 0 {name=l150 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3300 -600 0 0 {name=RD17 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3300 -630 0 0 {name=l151 lab=div16}
-C {lab_pin.sym} 3300 -570 0 0 {name=l152 lab=div17}
-C {lab_pin.sym} 3280 -600 0 0 {name=l153 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3500 -600 0 0 {name=RD18 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3500 -630 0 0 {name=l154 lab=div17}
-C {lab_pin.sym} 3500 -570 0 0 {name=l155 lab=div18}
-C {lab_pin.sym} 3480 -600 0 0 {name=l156 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3700 -600 0 0 {name=RD19 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3700 -630 0 0 {name=l157 lab=div18}
-C {lab_pin.sym} 3700 -570 0 0 {name=l158 lab=div19}
-C {lab_pin.sym} 3680 -600 0 0 {name=l159 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3900 -600 0 0 {name=RD20 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 3900 -630 0 0 {name=l160 lab=div19}
-C {lab_pin.sym} 3900 -570 0 0 {name=l161 lab=div20}
-C {lab_pin.sym} 3880 -600 0 0 {name=l162 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 4100 -600 0 0 {name=RD21 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 4100 -630 0 0 {name=l163 lab=div20}
-C {lab_pin.sym} 4100 -570 0 0 {name=l164 lab=div_foot}
-C {lab_pin.sym} 4080 -600 0 0 {name=l165 lab=VSS}
-T {L 20: 20 k units, 2.6 uA from VREF} 2080 -520 0 0 0.2 0.2 {}
+T {L 20: 20 k units, 2.6 uA from VREF} 2120 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MDV L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
