@@ -25,11 +25,27 @@ build/xschem/%.spice: xschem/%.sch
 	@! grep -nE '(^| )net[0-9]+( |$$)' $@ || { echo "unconnected pin in $<"; rm -f $@; exit 1; }
 
 # LOGIC
-logic: build/wake/julbar_wake.vvp
+FLOW_HOME ?= /opt/orfs/flow
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+WAKE_SYNTH := build/wake/orfs/results/sky130hd/julbar_wake/base/1_2_yosys.v
+
+logic: build/wake/julbar_wake.vvp build/wake/julbar_wake_cells.spice
 
 build/wake/julbar_wake.vvp: rtl/julbar_wake.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# The flow's own synthesis step on the flow's configuration, so that the sleep benches simulate
+# the netlist that the flow places and routes.
+$(WAKE_SYNTH): rtl/julbar_wake.sv flow/config.mk flow/julbar_wake.sdc
+	@rm -rf build/wake/orfs
+	@mkdir -p build/wake/orfs
+	JULBAR_ROOT=$(CURDIR) $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	  DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/wake/orfs synth \
+	  > build/wake/orfs/synth.log 2>&1 || { tail -20 build/wake/orfs/synth.log; exit 1; }
+
+build/wake/julbar_wake_cells.spice: $(WAKE_SYNTH) scripts/gates_to_spice.py
+	python3 scripts/gates_to_spice.py $< $(KIT_CELLS) $@
 
 include layout/layout.mk
 include sim/crossings.mk
@@ -52,3 +68,26 @@ test: all pytest signoff
 
 clean:
 	rm -rf build
+
+# PLOTS
+# Datasheet figures, outside CI. RUN is the output folder of `signoff run signoff/julbar.toml`, and
+# TUNE_RUN, WAKE_RUN or MODEL_RUN take another run's folder for one plot. PLOT_FLAGS=--without-phase-noise
+# draws the others before the model has run.
+RUN ?= build/signoff/julbar
+TUNE_RUN ?= $(RUN)
+WAKE_RUN ?= $(RUN)
+MODEL_RUN ?= $(RUN)
+PLOT_FLAGS ?=
+
+.PHONY: plots
+plots: doc/img/julbar_loop_schematic.png
+	python3 scripts/plots.py --tune $(TUNE_RUN) --wake $(WAKE_RUN) --model $(MODEL_RUN) $(PLOT_FLAGS)
+
+# xschem exits 0 when it writes nothing, so the old SVG goes first and the script fails without one.
+doc/img/julbar_loop_schematic.png: xschem/julbar_loop.sch scripts/plots.py
+	@mkdir -p build/plots $(HOME)/.xschem
+	rm -f build/plots/julbar_loop.svg
+	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0; set undo_type memory' \
+	  --command 'xschem zoom_full; xschem print svg build/plots/julbar_loop.svg 1600 1000; xschem exit closewindow' \
+	  $< > build/plots/xschem.log 2>&1
+	python3 scripts/plots.py --schematic build/plots/julbar_loop.svg $@

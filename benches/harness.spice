@@ -1,9 +1,12 @@
 .subckt julbar_bench VDD CLK_OUT CLK_OK TANK RES_A RES_B vsup={vdd} kick_sigma=3.9u
-+ pd_fall=100n pd_rise=1 pd_fall2=2
++ pd_fall=20n pd_rise=1 pd_fall2=2
 + vtune=0.7 vtune2={vtune} vtune3={vtune} vtune4={vtune} vtune5={vtune} vtune6={vtune}
 + tune_step=1 tune_step2=2 tune_step3=3 tune_step4=4 tune_step5=5
 
 * INPUTS
+* The decks hold SLEEP high for the operating point with .ic. The d_cosim outputs read low until the
+* logic's first step, so without it every run started from the awake bias, and 100 ns of sleep from
+* there left slow nodes charged and read the wake 0.11 us short at tt. PD falls 20 ns in.
 vpd pd_src 0 pwl(0 {vsup} {pd_fall} {vsup} {pd_fall+200p} 0 {pd_rise} 0 {pd_rise+200p} {vsup}
 + {pd_fall2} {vsup} {pd_fall2+200p} 0)
 rpd pd_src PD 1k

@@ -5,13 +5,16 @@ Julbar supply pushing at VTUNE 0.7 V, VDD 1.62 and 1.98 V
 .include $ROOT/spice/fbar_mbvd.spice
 .include $ROOT/spice/ind_q10.spice
 .include $ROOT/benches/harness.spice
-.option num_threads=1
+.option num_threads=1 klu
 
 * VDD steps from 1.62 to 1.98 V while the macro is awake, because the d_cosim logic does not survive
 * a reset. The logic's bridges stay at 1.8 V levels.
 vdd VDD 0 pwl(0 1.62 1.2u 1.62 1.3u 1.98)
 xbench VDD CLK_OUT CLK_OK TANK RES_A RES_B julbar_bench vtune=0.7 vsup=1.8
 xres RES_A RES_B fbar_mbvd
+
+* SETTLED SLEEP
+.ic v(xbench.xdut.sleep)=1.62
 
 .save v(CLK_OUT) v(CLK_OK)
 .tran 10p 1.75u 0 10p

@@ -6,18 +6,21 @@
 .include $ROOT/benches/harness.spice
 .include $ROOT/benches/probes.spice
 .include $ROOT/benches/detcopy.spice
-.option num_threads=1
+.option num_threads=1 klu
 
 vdd VDD 0 {vdd}
 xbench VDD CLK_OUT CLK_OK TANK RES_A RES_B julbar_bench vtune={wake_vtune}
 xres RES_A RES_B fbar_mbvd
-xdetcopy VDD TANK CLK_OK xbench.xdut.sleep xbench.xdut.xbias.vpf xbench.xdut.xbias.vcas KSCALE TRIP julbar_detcopy start_db={det_start_db} rate_db_per_ns=0.04
 
-* run length after CLK_OK, in ns, read back by the control block
+* SETTLED SLEEP
+.ic v(xbench.xdut.sleep)={vdd}
+
+* run length after CLK_OK, in ns, and whether the deck carries the detector copy, read back by the
+* control block
 vextend wake_extend 0 {wake_extend*1e9}
+vcopy det_copy 0 {det_copy}
 
-.save v(xbench.PD) v(CLK_OK) v(CLK_OUT) v(TANK) v(VDD) i(vdd) i(vprobe_loop) i(vprobe_tune) i(vprobe_base) v(xbench.xdut.DET) v(KSCALE) v(TRIP) v(wake_extend)
-.tran 10p 3u 0 10p
+.save v(xbench.PD) v(CLK_OK) v(CLK_OUT) v(TANK) v(VDD) i(vdd) i(vprobe_loop) i(vprobe_tune) i(vprobe_base) v(xbench.xdut.DET) v(wake_extend) v(det_copy)
 .control
 * The run stops wake_extend after CLK_OK rises. A run in which CLK_OK never rises reaches 3 us and
 * leaves the CLK_OK measures empty, which voids it.
@@ -68,14 +71,16 @@ let f_err_ok_mhz = abs(f_ok_mhz - f_mhz)
 * DETECTOR MARGIN
 * Settled TANK amplitude over the amplitude at which the detector copy trips on scaled TANK.
 let det_margin_db = -1
-let t_trip = 1
-meas tran t_trip when v(TRIP)=$&vh rise=1
-if t_trip < t_end
-  let trip_start = t_trip - 2n
-  meas tran trip_max max v(TANK) from=$&trip_start to=$&t_trip
-  meas tran trip_min min v(TANK) from=$&trip_start to=$&t_trip
-  meas tran k_trip find v(KSCALE) at=$&t_trip
-  let det_margin_db = 20*log10((final_max - final_min)/(k_trip*(trip_max - trip_min)))
+if v(det_copy)[0] > 0.5
+  let t_trip = 1
+  meas tran t_trip when v(TRIP)=$&vh rise=1
+  if t_trip < t_end
+    let trip_start = t_trip - 2n
+    meas tran trip_max max v(TANK) from=$&trip_start to=$&t_trip
+    meas tran trip_min min v(TANK) from=$&trip_start to=$&t_trip
+    meas tran k_trip find v(KSCALE) at=$&t_trip
+    let det_margin_db = 20*log10((final_max - final_min)/(k_trip*(trip_max - trip_min)))
+  end
 end
 
 * TAIL CURRENTS AT CLK_OK
@@ -115,11 +120,44 @@ echo "tail_err_loop_pct = $&tail_err_loop"
 echo "tail_err_tune_pct = $&tail_err_tune"
 echo "tail_err_base_pct = $&tail_err_base"
 echo "tail_err_pct = $&tail_err_pct"
-if det_margin_db > 0
-  echo "det_margin_db = $&det_margin_db"
-else
-  echo "no detector margin: the detector copy did not trip before the run ended"
+if v(det_copy)[0] > 0.5
+  if det_margin_db > 0
+    echo "det_margin_db = $&det_margin_db"
+  else
+    echo "no detector margin: the detector copy did not trip before the run ended"
+  end
 end
 echo "tank_vpp_mv = $&tank_vpp_mv"
 echo "power_mw = $&power_mw"
+
+* ENVELOPE FOR THE DATASHEET
+* TANK extremes, PD and CLK_OK over blocks of 100 time points (about 1 ns), written to the run folder.
+let env_count = floor(length(time)/100)
+let env_time = vector(env_count)
+let env_max = vector(env_count)
+let env_min = vector(env_count)
+let env_ok = vector(env_count)
+let env_pd = vector(env_count)
+let env_index = 0
+while env_index < env_count
+  let env_first = env_index*100
+  let env_last = env_first + 99
+  let env_time[env_index] = time[env_first]
+  let env_max[env_index] = vecmax(v(TANK)[env_first,env_last])
+  let env_min[env_index] = vecmin(v(TANK)[env_first,env_last])
+  let env_ok[env_index] = v(CLK_OK)[env_last]
+  let env_pd[env_index] = v(xbench.PD)[env_last]
+  let env_index = env_index + 1
+end
+set tran_plot = $curplot
+setplot new
+let time = {$tran_plot}.env_time
+let tank_max = {$tran_plot}.env_max
+let tank_min = {$tran_plot}.env_min
+let clk_ok = {$tran_plot}.env_ok
+let pd = {$tran_plot}.env_pd
+setscale time
+set wr_singlescale
+set wr_vecnames
+wrdata wake_envelope.txt tank_max tank_min pd clk_ok
 .endc

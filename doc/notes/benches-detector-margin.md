@@ -54,3 +54,15 @@ CPU seconds and read 10.34 dB, as the copy with its own bias did (10.34 dB).
 
 A scratch copy of the tt wake deck with the copy's input divided by four more (as if the threshold
 were 12 dB higher) tripped only at the top of the climb and read 0.01 dB, which fails the row.
+
+## Climb rate and the start from a settled sleep
+
+From a settled sleep (note on the benches started from the awake bias) CLK_OK rises at 1.06 us at ss
+and VTUNE 0.2 V, so a climb from 16 dB below at 0.025 dB/ns tripped at 1.57 us, after the first tune
+step, and the tune bench printed no margin. A climb from 12 dB below at 0.04 dB/ns tripped in time
+but read 2.87 dB against 4.08 dB at the slower rate, because the detector lags a fast climb by
+about 80 ns and the copy trips at a higher scale. Both readings are low against the static margin,
+the faster one by more. The tune bench now starts its climb 12 dB below at 0.025 dB/ns and holds
+VTUNE 0.2 V until 1.5 us, and the wake bench no longer carries the copy, because no row reads its
+margin at VTUNE 0.7 V. The mismatch samples keep 12 dB at 0.04 dB/ns within their 250 ns run, so
+their margin reads about 1 dB low.

@@ -118,3 +118,24 @@ supply in each bench, with the same figures (tt wake: 0.581606 us, 10.3432 dB). 
 at that commit, a2563b0, passed in 28 min 13 s of wall time and 173 CPU minutes of user time
 (1.7 minutes of system time), within both budgets. Across the last three runs of the same benches
 the CPU time spread from 173 to 186 minutes, so the budget holds with no margin and stays listed.
+
+## Fifth cut
+
+The model, the logic's flow, the sleep bench on the synthesised logic and the sleep-entry bench
+came in with this cut, and the settled-sleep start (note on the benches started from the awake
+bias) made every wake 0.1 to 0.3 us longer. These changes made room for them, none of which moves a
+limit or a corner:
+- Every transient macro deck uses KLU. A 0.35 us slice of the tt mismatch deck took 68.5 CPU
+  seconds with KLU and 79.3 with the default solver, with the same iteration count and figures
+  (t_ok_us 0.581609 in both full runs).
+- The slip bench is gone. Its steps run at the end of the tune bench, which wakes once at VTUNE
+  0.2 V and ends at 3.5 us, and the wake at VTUNE 1.2 V is taken in the sleep bench. At ss the two
+  benches took 694 and 502 CPU seconds, the merged tune bench 1009.
+- The wake bench carries no detector copy, because no row reads its margin at VTUNE 0.7 V (256 CPU
+  seconds at tt).
+- The mismatch and nomot decks let the truncation error set the step above 10 ps, up to 40 ps,
+  because neither reads a frequency. A tt mismatch sample took 205 CPU seconds against 253 and read
+  the same wake time (0.8291 against 0.8297 us), amplitude error and margin (5.469 against
+  5.473 dB).
+- PD falls 20 ns into each run instead of 100 ns, now that the operating point is the settled
+  sleep, and the nomot bench ends 80 ns earlier.

@@ -36,16 +36,15 @@ was shorted during the slip (see below). There the transient stopped at julbar_d
 once the carrier had died, so a loss of oscillation while awake, rather than the VTUNE step, is the
 case that stops the simulator.
 
-## Slip bench
+## Slip in the tune bench
 
-The slip bench wakes the macro at VTUNE 1.2 V, steps VTUNE to 0 V at 1.1 us, to VDD at 1.6 us and
-back to 1.2 V at 1.9 us, and ends at 2.1 us. It prints the lowest CLK_OK after its first rise, the
-smallest TANK swing over 5 ns windows from the first step on, the frequency over 300 cycles at the
-end of the 0 V hold and inside the VDD hold, and a flag that the run reached its end. It also gives
-the wake time and the TANK amplitude error at CLK_OK for the top of the tune range, against TANK
-just before the first step, which the tune bench no longer runs (see the note on simulation time).
-A deck in which CLK_OK has not risen by 0.87 us prints no wake figure, and one in which it has not
-risen by 1.1 us no CLK_OK figure.
+The slip runs at the end of the tune bench. After the macro has woken at VTUNE 0.2 V and been tuned
+to 0.7 and 1.2 V, VTUNE steps to 0 V at 2.5 us, to VDD at 3 us and back to 1.2 V at 3.3 us, and the
+run ends at 3.5 us. The bench prints the lowest CLK_OK after the first step, the smallest TANK swing
+over 5 ns windows from the first step on, the frequency over 300 cycles at the end of the 0 V hold
+and inside the VDD hold, and a flag that the run reached its end. A separate slip bench that woke at
+VTUNE 1.2 V did the same until the tune bench took it over to save its wake (note on simulation
+time); the wake at 1.2 V is now part of the sleep bench.
 
 The swing row asks for 0.51 Vpp. The det_threshold row admits a threshold of up to 180 mV peak
 (0.36 Vpp), and the 3 dB above it are the margin of the detector_margin row.
