@@ -3,8 +3,7 @@ Design review
 
 The plan was read by reviewers who had only the specification and the plan, and who worked concrete
 cases through it by hand. A second reading added five cases (R1 to R5 below). Each case is listed with
-the fix taken and the run that covers it. "Not yet run" marks a run that belongs to a later part of the
-design (corners, mismatch, the drawn core, the model, the logic flow).
+the fix taken and the run that covers it. "Not yet run" marks a run that was never made.
 
 Figures quoted here are from the schematic netlists, made by
 ``signoff sim signoff/julbar.toml BENCH --corner CORNER`` at tt (1.80 V, 27 C), ss (1.62 V, -40 C,
@@ -26,8 +25,9 @@ passives high) and ff (1.98 V, 85 C, passives low).
      - Tank phase at fs kept small by a large L_T and a MIM share under half of the tank capacitance.
        The loop-alone runs showed the span is also limited by the common-gate stage limiting
        (see the note on the tuning span), so the current ratio was widened to 0.7 to 2.7 mA.
-     - tune bench: 11.1 MHz at tt and 8.9 MHz at ff. At ss the loop does not start at VTUNE 0.2 V
-       (pending). Crossings and a C_T sweep in the model: not yet run.
+     - tune bench on the first cut: 11.1 MHz at tt and 8.9 MHz at ff, and no start at ss and VTUNE
+       0.2 V, which the corner start below fixed. tune_span on the extracted core is in the README's
+       results. Crossings: doc/crossings.md. A C_T sweep in the model: not yet run.
    * - 2
      - Mid-tune frequency at tt pulled down by the R_rest B/g term, against a 15 MHz window.
      - high
@@ -61,36 +61,44 @@ passives high) and ff (1.98 V, 85 C, passives low).
      - Clock path leaks tens of uA in sleep and CLK_OUT floats.
      - medium
      - Divider header and output pull-downs, buffer feedback opened and input clamped, hvt headers.
-     - sleep bench: 0.007 uA at tt and 0.34 uA at ff, without the logic's leakage (the synthesised
-       netlist as transistors is not built yet).
+     - sleep bench with the synthesised julbar_wake as kit-cell transistors, entering sleep from
+       oscillation at tt, ss and ff (sleep_current and the sleep rows in the README's results, from
+       the clean-clone run named there). The logic alone leaks 5.5 nA at ff and 85 C in a scratch
+       deck.
    * - 7
      - PD rising leaves CLK_OK high over a runt.
      - medium
      - julbar_wake raises SLEEP only after clk_ok is low.
-     - sleep bench (sleep_sequence row) on the d_cosim view. The run on the synthesised netlist as
-       transistors: not yet built.
+     - sleep bench (sleep_sequence row) and sleep_entry bench at ss and ff: the clock path with the
+       synthesised logic as transistors, PD rising at four phases of the divided clock (rows
+       sleep_entry_clock, sleep_entry_order and sleep_entry_phases in the README's results). A scratch
+       copy with SLEEP driven by PD directly read -736 ps and fails.
    * - 8
      - Model agreement fails when M_SF cuts off.
      - medium
      - M_SF carries 4.9 mA so that it takes the spare current.
-     - model bench: not yet built.
+     - model bench at tt, ss and ff: the model drives the stages at the transient's amplitude in
+       place of the motional branch, and model_frequency compares it with a 2 ps transistor transient
+       (README's results).
    * - 9
      - CPU time and step size.
      - high
      - Benches run at a 10 ps step (about 3 MHz low at 2.15 GHz), which no row compares tighter than
-       5 MHz. The model transient will run at 2 ps.
+       5 MHz. The model transient runs at 2 ps.
      - One timed wake run at tt: 207 CPU seconds per simulated microsecond. Whole CI run: see the note on
        simulation time.
    * - 10
      - Phase-noise convention 6 dB optimistic.
      - medium
      - Leeson's form as 2FkT/P with the flicker term.
-     - model and its pytest: not yet built.
+     - model bench (pn_1m_dbc and pn_10m_dbc at every corner) and its pytest, which runs a 50 ohm
+       resistor of known noise through the noise-factor and Leeson code and catches a factor of 2 or 4.
    * - 11
      - Tail flicker noise reaches the carrier through the tuning slope.
      - medium
      - Every current-source output device in the loop and tune paths has L of 2 um.
-     - bias and tuneconv benches give the current noise at 1 MHz. The FM term in the model: not yet built.
+     - bias and tuneconv benches give the current noise at 1 MHz, and the model adds the FM term of
+       the whole M_CG bias current (R4).
    * - R1
      - The follower cannot carry the resonator current within 18 mW.
      - high
@@ -102,25 +110,30 @@ passives high) and ff (1.98 V, 85 C, passives low).
      - high
      - The tune bench must instantiate the extracted julbar_core at every corner and fail without it, and
        julbar_core gets a configuration of kind analog with DRC and LVS.
-     - not yet built (the drawn core is pending).
+     - Every macro bench, the tune bench among them, takes julbar_loop, julbar_tune and julbar_pdsw
+       from their extracted layouts, and signoff/julbar_core.toml signs the drawn core off alone (DRC,
+       LVS, one row each).
    * - R3
      - CLK_OK is checked only at mid tune.
      - high
      - The tune bench measures the CLK_OK rise time and the amplitude error at VTUNE 0.2, 0.7 and 1.2 V. A
        missing CLK_OK voids the run.
-     - rows wake_time_over_tune and wake_amplitude_over_tune: met at tt and ff, missed at ss where the
-       loop does not start at VTUNE 0.2 V (pending). Row clk_ok_held_while_tuning.
+     - rows wake_time_tune_low and wake_amplitude_tune_low (tune bench, VTUNE 0.2 V), wake_time and
+       wake_amplitude (wake bench, 0.7 V), and wake_time_tune_high and wake_amplitude_tune_high (sleep
+       bench, 1.2 V), at every corner. Row clk_ok_held_while_tuning.
    * - R4
      - Phase noise leaves out FM from bias and tune-path noise.
      - high
      - The model adds K^2 S_I / (2 fm^2), with K from the tune slope and S_I from a .noise run of the total
        M_CG bias current with julbar_bias and julbar_tune attached.
-     - not yet built (model). Block rows bias_loop_noise and tune_noise hold the sources meanwhile.
+     - model bench: S_I from a .noise run of the M_CG bias current at CGS with julbar_bias and
+       julbar_tune attached, K from a step of that current in the driven run (fm_1m_dbc printed at
+       every corner). The planted fault meant to move this figure is open (see below).
    * - R5
      - Error figures that can be negative have only an upper limit.
      - medium
      - amp_err_db and mhz_per_v are absolute values in the benches. f_err_mhz will be one in the model.
-     - wake, tune and push benches at tt. The model: not yet built.
+     - wake, tune and push benches at tt, and f_err_mhz in the model bench.
 
 Fixes of the first-cut review
 -----------------------------
@@ -165,7 +178,7 @@ signoff/julbar.toml``) unless a scratch run is named.
        slip bench wakes at 0.7 V, steps VTUNE to 0 V, to VDD and back, and must reach its end.
      - slip bench, extracted core: CLK_OK held at VDD at every corner, run end reached, TANK swing
        0.640 / 0.506 / 0.728 Vpp at tt / ss / ff against the own bound of 0.51 Vpp, so the ss figure
-       is open (pending row slip_tank_swing). A copy with the base current shorted during the slip
+       is open (pending row slip_tank_swing). The slip now runs at the end of the tune bench. A copy with the base current shorted during the slip
        read 0.00007 Vpp and stopped the transient, which fails slip_run_end.
 
 Corner start (architecture change)
@@ -296,3 +309,58 @@ qualifier, worked the change through by hand. Its findings:
      - medium
      - Both are rows. wake_amplitude is taken on TANK, where the settling happens, and
        wake_clk_out_amplitude on CLK_OUT.
+
+Model, logic flow and settled sleep
+-----------------------------------
+
+Figures in this section come from ``signoff sim signoff/julbar.toml BENCH --corner C`` and scratch
+copies named in the notes; the figures of every row at every corner are in the README's results,
+from the clean-clone run named there. Model figures are estimates of the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 52
+
+   * - Finding and failing case
+     - Severity
+     - Fix and run
+   * - Every macro bench started at an operating point with SLEEP low, because the d_cosim outputs
+       read low before the logic's first step, so the macro woke from its awake bias after 100 ns of
+       sleep. The tt wake read 0.582 us against 0.690 us from a settled sleep, and the tune bench at
+       ss and VTUNE 0.2 V 0.77 us against 1.04 us.
+     - high
+     - The decks hold SLEEP high for the operating point with ``.ic`` (note on the benches started
+       from the awake bias). The wake at 20 ns and at 600 ns of sleep then reads the same (0.690 us).
+   * - From the settled sleep the tune bench's detector copy tripped after the first tune step at ss
+       and gave no margin. A faster climb read 2.87 dB against 4.08 dB, because the detector lags it.
+     - medium
+     - The copy climbs from 12 dB below at 0.025 dB/ns and VTUNE 0.2 V is held until 1.5 us. tune at
+       ss: 4.03 dB (note on the detector margin).
+   * - With the synthesised logic as transistors the sleep bench took 1147 CPU seconds at ff, and
+       the sleep-entry bench about 450 at each corner. At ss CLK_OK rose only 9 ns before PD.
+     - medium
+     - KLU, a 40 ps step, the supply current read 0.4 to 0.7 us after PD (about 1.5 times the settled
+       value at ff, on the safe side), preloaded sleep-entry runs, and a wake at VTUNE 1.2 V with PD at
+       1.05 us. sleep at ss: 424 CPU seconds, CLK_OK 264 ns before PD. sleep_entry at ff: 42 CPU
+       seconds (note on the cost of the sleep benches).
+   * - The first flow run mapped the count onto half adders and missed setup by 0.52 ns at
+       ss_n40C_1v60.
+     - medium
+     - ABC maps the increment from plain gates. Slack 0.27 ns (slow) and 0.10 ns (fast), no
+       violation (note on the count carry).
+   * - No planted slip in a block simulated from its schematic, nor a minimum-length output device
+       or weakened filter in julbar_tune, moves the model's pn_1m_dbc past -112 dBc/Hz with the loop
+       running. The IB_LOOP one-unit slip reads -112.93 at tt and stops the loop at ss, which signoff
+       counts as no catch.
+     - medium
+     - Open (pending row julbar:faults:loop_bias_unit, note on the settling of the model transient).
+   * - Taken from the stage devices' own 1/f noise at the motional port, the flicker corner would be
+       about 215 MHz and the estimate about -98 dBc/Hz at tt.
+     - medium
+     - The model takes the corner from the 1/f part of the M_CG bias noise through the tune slope,
+       because the tails hold the stage currents (note on the flicker corner). Open as pending row
+       model-flicker-corner, because no run measures the upconversion.
+   * - A SLEEP that ignored CLK_OK would still pass the sleep-entry rows, because the SLEEP driver
+       is slower than the clear of CLK_OK.
+     - low
+     - Left to the logic bench, whose sleep checks fail on it (pending row sleep-entry-buffer).

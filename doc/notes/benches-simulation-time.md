@@ -139,3 +139,11 @@ limit or a corner:
   5.473 dB).
 - PD falls 20 ns into each run instead of 100 ns, now that the operating point is the settled
   sleep, and the nomot bench ends 80 ns earlier.
+
+The clean-clone run of `bash .ci/run` at commit 32787bf, with all of these, ended with SIGNOFF OPEN
+for julbar and SIGNOFF PASS for julbar_core in 24 min 57 s of wall time and 158 CPU minutes of user
+time (2.1 minutes of system time), within the 30-minute and 180 CPU-minute budgets. Its longest runs
+were the three tune runs (16 to 20 minutes each, started first). Each sleep run took 6 to 8
+minutes, the push run 6.6, each mismatch sample 4 to 5.3, each wake run 4, each model run 1.3 to
+1.6, the flow 1.2 and each sleep-entry run under 1 (wall time of the run folders). The faults check,
+with the planted model fault's reruns, took 269 seconds.
