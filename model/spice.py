@@ -61,15 +61,19 @@ def run_ngspice(deck, outputs, timeout=1800):
     return log
 
 
-def read_columns(path, count):
-    """Reads a wrdata file, which pairs every vector with its scale: scale, value, scale, value ..."""
+def load_table(path):
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"missing simulator output {path}")
     try:
-        data = np.loadtxt(path, ndmin=2)
+        return path, np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise SimulationError(f"unreadable simulator output {path}: {error}") from None
+
+
+def read_columns(path, count):
+    """Reads a wrdata file, which pairs every vector with its scale: scale, value, scale, value ..."""
+    path, data = load_table(path)
     if data.shape[0] < 2 or data.shape[1] != 2 * count:
         raise SimulationError(f"{path} holds {data.shape[1]} columns, not {2 * count}")
     if not np.all(np.isfinite(data)):
@@ -82,13 +86,7 @@ def read_columns(path, count):
 
 def read_complex_columns(path):
     """Reads a wrdata file of one complex vector: scale, real, imaginary."""
-    path = Path(path)
-    if not path.is_file():
-        raise SimulationError(f"missing simulator output {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SimulationError(f"unreadable simulator output {path}: {error}") from None
+    path, data = load_table(path)
     if data.shape[0] < 3 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
         raise SimulationError(f"{path} is not a complex sweep")
     return data[:, 0], data[:, 1] + 1j * data[:, 2]
