@@ -353,7 +353,11 @@ from the clean-clone run named there. Model figures are estimates of the model.
        running. The IB_LOOP one-unit slip reads -112.93 at tt and stops the loop at ss, which signoff
        counts as no catch.
      - medium
-     - Open (pending row julbar:faults:loop_bias_unit, note on the settling of the model transient).
+     - Slips of the drawn loop were screened next. The base diode MDB drawn as two fingers halves
+       I_BASE and the follower tail, and pn_1m_dbc reads -110.89 at ss with the loop running (model
+       bench on the rebuilt layout), so the fault loop_base_diode is caught. loop_bias_unit stays as
+       a listed miss (pending row julbar:faults:loop_bias_unit, note on the settling of the model
+       transient).
    * - Taken from the stage devices' own 1/f noise at the motional port, the flicker corner would be
        about 215 MHz and the estimate about -98 dBc/Hz at tt.
      - medium

@@ -170,7 +170,9 @@ routed result at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate.
 That run ended with SIGNOFF OPEN for julbar (open: spec and faults, every miss on the pending list)
 and SIGNOFF PASS for julbar_core, in 24 min 57 s of wall time and 158 CPU minutes of user time (2.1
 minutes of system time) on 8 cores, within the CI budget of 30 minutes and 180 CPU minutes. The
-planted model fault loop_bias_unit is not caught and stays listed.
+planted model fault loop_bias_unit is not caught and stays listed. The planted fault
+loop_base_diode (the loop's base diode drawn as two fingers) came in after that run and is caught
+in the run named below.
 
 ## Build and test
 

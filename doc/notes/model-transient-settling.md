@@ -60,8 +60,8 @@ runs are from an unpatched copy of the same tree.
 The fault fails phase_noise_1m at ss, where the bench refuses the run because the loop does not
 sustain. No corner gives a figure past -112 dBc/Hz. At tt the fault stays 0.9 dB inside the limit.
 
-The figure does not cross the limit before the loop stops, and no other slip that we tried gives a
-failing figure either. Scratch runs of the model bench, one change each to julbar_bias:
+The figure does not cross the limit before the loop stops, and no other slip of julbar_bias that we
+tried gives a failing figure either. Scratch runs of the model bench, one change each to julbar_bias:
 
 | Slip | IB_LOOP tt / ss / ff (uA) | Result |
 |---|---|---|
@@ -117,3 +117,43 @@ the closest corner. Most of S_I at 1 MHz comes from the loop's own mirror diodes
 julbar_tune reaches. In the run with C1 small at tt, the IB_BASE diode (X223 of the extracted loop),
 the ITUNE diode (X197) and RFT (X73) still gave 56% of S_I. A slip in this filter therefore does not
 move the figure past the limit either.
+
+We then screened slips in the size table of julbar_loop, whose own mirror diodes and RFT give most
+of S_I at 1 MHz. Each screen is a scratch run of the model bench at VTUNE 0.7 V with the size
+changed in the schematic netlist and in the reduced extraction of julbar_loop, so the wiring
+capacitance is that of the clean layout. Several of these slips cannot be drawn. The layout script
+stops with an error when a device's finger width or length differs from the rest of its mirror
+array, which rules out MDB and MDT at another length or finger width.
+
+| Slip | Corner | pn_1m_dbc | bias_noise_1m_pa | i_model_ma | tune_khz_per_ua | tran_retries | CPU seconds |
+|---|---|---|---|---|---|---|---|
+| none | ss | -117.03 | 184 | 2.99 | -5.44 | 0 | 88 |
+| MDB W 16 nf 2 (two fingers) | ss | -110.89 | 150 | 1.09 | -8.91 | 0 | 102 |
+| MDB W 16 nf 2 (two fingers) | tt | -115.33 | 177 | 2.01 | -3.67 | 0 | 100 |
+| MDB W 16 nf 2 (two fingers) | ff | -117.99 | 202 | 2.97 | -4.20 | 0 | 90 |
+| MDB L 0.15, not drawable | ss | -109.92 | 225 | 1.02 | -9.11 | 0 | 82 |
+| MDB L 0.15, not drawable | tt | -106.56 | 213 | 0.61 | -5.10 | 1 | 180 |
+| MDB W 0.8, not drawable | ss | -127.28 | 1767 | 8.65 | -0.32 | 1 | 156 |
+| MDT W 200 nf 2, not drawable | ss | -114.04 | 126 | 2.43 | -17.86 | 0 | 87 |
+| MDT L 0.15, not drawable | ss | -114.84 | 195 | 2.83 | -9.93 | 0 | 84 |
+| C_S 28 x 28 um | ss | -115.60 | 184 | 2.65 | -8.04 | 0 | 89 |
+| RFT L 100 um | ss | -117.39 | 152 | 2.99 | -5.42 | 0 | 90 |
+| CFT 10 x 10 um units | ss | -117.09 | 190 | 3.01 | -5.19 | 0 | 90 |
+
+The loop ran in every screen. A slip that only adds noise at the gate of a tail moves little.
+RFT at ten times its length lowers S_I, because the NG_TUNE filter pole falls to about 0.9 MHz and
+cuts the diode noise more than the resistor adds. The slips that cross the limit take current from
+the loop. MDB drawn as two fingers halves I_BASE and the follower tail. At ss the resonator current
+then falls from 2.99 to 1.09 mA and the loop power from -3.2 to -10.9 dBm, so the Leeson part alone
+reaches -111.2 dBc/Hz although S_I falls. The same slip leaves tt and ff inside the limit.
+
+tests/faults/loop_base_diode.patch plants this slip in xschem/julbar_loop.sch and in the size table
+of layout/julbar_loop.tcl. In a copy of the project with the patch applied, `make` redrew the
+loop with no Magic DRC error, matched the core in netgen and rewrote the extraction. The extracted
+loop has 337 devices as before. MDB is two fingers of W 8 um with gate and drain on IB_BASE and
+source on VSS, the shorted dummy that stood beside the single finger on IB_BASE is gone, and MTB
+(27 fingers on CGS) and the follower tail (131 fingers on RES_A) are unchanged. The model bench at
+ss on that build, with julbar_loop, julbar_tune and julbar_pdsw from their extracted layouts,
+settled on the first run and printed pn_1m_dbc -110.89 (88 CPU seconds), which fails
+phase_noise_1m by its figure with the loop oscillating. On the same build tt gave -115.33 and ff
+-118.00, both settled on the first run (109 and 99 CPU seconds).
