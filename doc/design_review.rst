@@ -355,7 +355,8 @@ from the clean-clone run named there. Model figures are estimates of the model.
      - medium
      - Slips of the drawn loop were screened next. The base diode MDB drawn as two fingers halves
        I_BASE and the follower tail, and pn_1m_dbc reads -110.89 at ss with the loop running (model
-       bench on the rebuilt layout), so the fault loop_base_diode is caught. loop_bias_unit stays as
+       bench on the rebuilt layout, and the faults check of the clean-clone run at commit 7514631), so
+       the fault loop_base_diode is caught. loop_bias_unit stays as
        a listed miss (pending row julbar:faults:loop_bias_unit, note on the settling of the model
        transient).
    * - Taken from the stage devices' own 1/f noise at the motional port, the flicker corner would be

@@ -56,7 +56,7 @@ bias). The transient benches run at a 10 ps step, which reads the carrier about 
 bench, which reads no frequency, at up to 40 ps), and the model's transient at 2 ps. Phase noise and model_frequency are estimates of the model.
 
 The table below is typed out by `scripts/datasheet.py` from `spec/values.csv` of the clean-clone
-run of `bash .ci/run` at commit 32787bf (`signoff run signoff/julbar.toml`). Mismatch rows give
+run of `bash .ci/run` at commit 7514631 (`signoff run signoff/julbar.toml`). Mismatch rows give
 the range over their fixed-seed samples at tt, and rows without an ss or ff figure hold at tt only.
 
 <!-- results: typed out by scripts/datasheet.py -->
@@ -168,11 +168,12 @@ synthesised netlist, and the flow bench runs the stock OpenROAD flow on julbar_w
 routed result at ss_n40C_1v60 and ff_n40C_1v95 with a 5% derate.
 
 That run ended with SIGNOFF OPEN for julbar (open: spec and faults, every miss on the pending list)
-and SIGNOFF PASS for julbar_core, in 24 min 57 s of wall time and 158 CPU minutes of user time (2.1
-minutes of system time) on 8 cores, within the CI budget of 30 minutes and 180 CPU minutes. The
-planted model fault loop_bias_unit is not caught and stays listed. The planted fault
-loop_base_diode (the loop's base diode drawn as two fingers) came in after that run and is caught
-in the run named below.
+and SIGNOFF PASS for julbar_core, in 25 min 59 s of wall time and 168 CPU minutes of user time (2.2
+minutes of system time) on 8 cores, within the CI budget of 30 minutes and 180 CPU minutes. Three of
+the four planted faults of julbar are caught: bias_startup_gate, logic_short_count, and
+loop_base_diode (the loop's base diode drawn as two fingers, pn_1m_dbc -110.9 dBc/Hz at ss). The
+fourth, loop_bias_unit, stops the loop at ss instead of moving the figure and stays listed as a
+miss. julbar_core's layout fault is caught as well.
 
 ## Build and test
 

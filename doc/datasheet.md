@@ -79,7 +79,7 @@ kit-cell transistors).
 | Phase noise at 10 MHz | VTUNE 0.7 V | -143.6 | -141 | -138.1 | dBc/Hz | model estimate |
 | Model against transistor transient | frequency difference | 0.07192 | 0.126 | 0.126 | MHz | model estimate |
 
-Minimum and maximum are taken over tt, ss and ff (or over the mismatch samples), from the clean-clone run of bash .ci/run at commit 32787bf.
+Minimum and maximum are taken over tt, ss and ff (or over the mismatch samples), from the clean-clone run of bash .ci/run at commit 7514631.
 <!-- end of characteristics -->
 
 ## Phase noise
@@ -88,7 +88,7 @@ Phase noise is an estimate of the model, because ngspice has no periodic noise a
 devices are silent in transient. The model drives the stages at the transistor transient's
 amplitude in place of the motional branch, solves the loop balance, and adds to Leeson's form the FM
 term of the M_CG bias current through the tune slope. The figures below come from the model bench
-in the clean-clone run of `bash .ci/run` at commit 32787bf, at VTUNE 0.7 V.
+in the clean-clone run of `bash .ci/run` at commit 7514631, at VTUNE 0.7 V.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

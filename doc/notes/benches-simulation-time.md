@@ -147,3 +147,8 @@ were the three tune runs (16 to 20 minutes each, started first). Each sleep run 
 minutes, the push run 6.6, each mismatch sample 4 to 5.3, each wake run 4, each model run 1.3 to
 1.6, the flow 1.2 and each sleep-entry run under 1 (wall time of the run folders). The faults check,
 with the planted model fault's reruns, took 269 seconds.
+
+The planted fault loop_base_diode then came in, whose fault copy rebuilds the layout and reruns the
+model bench at three corners. The clean-clone run at commit 7514631 passed the same way (three of
+the four faults of julbar caught) in 25 min 59 s of wall time and 168 CPU minutes of user time (2.2
+minutes of system time), within both budgets.
