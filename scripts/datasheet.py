@@ -90,10 +90,12 @@ def table(values, units, run):
 
 
 def read_rows(config):
+    settings = tomllib.loads(config.read_text())
+    included = settings.get("include", [])
     rows = []
-    for path in (config.parent / "julbar.limits.toml", config):
-        rows += tomllib.loads(path.read_text()).get("spec", [])
-    return rows
+    for name in [included] if isinstance(included, str) else included:
+        rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
+    return rows + settings.get("spec", [])
 
 
 def limit_text(row):
