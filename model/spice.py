@@ -19,10 +19,10 @@ class SimulationError(RuntimeError):
     pass
 
 
-def write_deck(name, folder, header, netlist, values):
+def write_deck(name, folder, header, netlist, values, templates=DECKS):
     """Fills a deck template. Analysis lines take numbers, because ngspice's control block
     does not expand parameters."""
-    text = (DECKS / name).read_text()
+    text = (Path(templates) / name).read_text()
     fields = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
     fields.update({key.upper(): f"{value:.12g}" for key, value in values.items()})
     for key, value in fields.items():
@@ -71,13 +71,17 @@ def load_table(path):
         raise SimulationError(f"unreadable simulator output {path}: {error}") from None
 
 
-def read_columns(path, count):
-    """Reads a wrdata file, which pairs every vector with its scale: scale, value, scale, value ..."""
+def read_columns(path, count, repeats=False):
+    """Reads a wrdata file, which pairs every vector with its scale: scale, value, scale, value ...
+    With repeats, a time point written again (ngspice does so at breakpoints that meet the end of
+    a run) is read once."""
     path, data = load_table(path)
     if data.shape[0] < 2 or data.shape[1] != 2 * count:
         raise SimulationError(f"{path} holds {data.shape[1]} columns, not {2 * count}")
     if not np.all(np.isfinite(data)):
         raise SimulationError(f"{path} holds values that are not finite")
+    if repeats:
+        data = data[np.concatenate(([True], np.diff(data[:, 0]) != 0))]
     scale = data[:, 0]
     if np.any(np.diff(scale) <= 0):
         raise SimulationError(f"{path} has a scale that does not rise")
