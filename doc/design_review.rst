@@ -369,3 +369,7 @@ from the clean-clone run named there. Model figures are estimates of the model.
        is slower than the clear of CLK_OK.
      - low
      - Left to the logic bench, whose sleep checks fail on it (pending row sleep-entry-buffer).
+   * - Wake at ss, 1.62 V, 85 C, VTUNE 0.2 V: tune line still charging at CLK_OK, TANK 1.02 dB low.
+     - high
+     - julbar_tune mirrors two unit currents into ITUNE during FAST. wake_settled reads 0.15 dB
+       (tune line precharge note).

@@ -697,6 +697,45 @@ rect metal1 [expr {$x35 - 0.15}] $yvss [expr {$x35 + 0.15}] $dev(XM35,y1)
 via $x35 $dev(XM35,y1) mcon
 via $x35 $yvss v1
 
+# TUNE LINE PRECHARGE
+# M36 and R13 stand right of M1 under the mirror array. M36 takes BOOST from its line, its ring
+# joins the array's rings at VDD, and its drain reaches ITUNE on metal4 over C1's top edge and down
+# past R8.
+resistor XR13 33.3 73.36 0.35 2 2
+device XM36 pfet_01v8_lvt 37.5 73.36 w 5 l 1 nf 4 botc 0
+set ys36 [expr {$dev(XM36,cy) + 1.0}]
+set yd36 [expr {$dev(XM36,cy) - 1.0}]
+stripes XM36 0 $ys36
+stripes XM36 1 $yd36
+gatebar XM36 1
+set yg36 [gate XM36 1]
+via [gx XM36] $yg36 v1
+set yboost [expr {$rowy(3) + $mtrack(BOOST)}]
+wire metal2 0.13 [gx XM36] $yg36 44.7 $yg36 44.7 $yboost 46.2 $yboost
+
+# R13 from VDD at the head of strip 1 to the source bar at the head of strip 0
+jumper XR13 0 1 bottom
+set top13 $res(XR13,top)
+via [strip XR13 0] $top13 v1
+wire metal2 0.13 [strip XR13 0] $top13 [strip XR13 0] $ys36 [sd XM36 0] $ys36
+wire metal1 0.12 [strip XR13 1] $top13 37.5 $top13
+via 37.5 $top13 mcon
+
+# M36 ring to the array (VDD), R13 ring to the VSS column of M1
+rect metal1 37.5 [expr {73.36 - 0.145}] 53.2 [expr {73.36 + 0.145}]
+via 43.7 73.36 mcon
+via 53.0 73.36 mcon
+set yr13 [expr {$dev(XM1,cy) - 0.8}]
+rect metal1 32.44 [expr {$yr13 - 0.145}] 33.45 [expr {$yr13 + 0.145}]
+via 33.3 $yr13 mcon
+via 32.6 $yr13 v1
+
+# drain to ITUNE
+set xd36 [sd XM36 3]
+via $xd36 $yd36 v2 v3
+wire metal4 0.2 $xd36 $yd36 $xd36 70.0 99.5 70.0 99.5 10.33
+via 99.5 10.33 v2 v3
+
 # PORTS
 pin VDD metal2 50.0 $yvdd
 pin VSS metal2 50.0 $yvss

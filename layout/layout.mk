@@ -47,10 +47,13 @@ build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/julbar_
 build/reduced/%.spice: build/extracted/%.spice scripts/merge_parallel.py
 	python3 scripts/merge_parallel.py $< $@
 
-# PICTURE
-# Drawn from the GDS for the block document, outside the normal build.
+# PICTURES
+# Drawn from the GDS for the block documents, outside the normal build.
 PYTHON_EXE ?= python3
+LAYOUT_PICTURE := import sys, klayout.lay as lay; view = lay.LayoutView(); view.load_layout(sys.argv[1], 0); view.load_layer_props(sys.argv[2]); view.max_hier(); view.zoom_fit(); box = view.active_cellview().cell.dbbox(); width = int(sys.argv[4]); view.save_image(sys.argv[3], width, round(width * box.height() / box.width()))
 
 doc/julbar_core-layout.png: build/layout/julbar_core.gds
-	$(PYTHON_EXE) -c 'import sys, klayout.lay as lay; view = lay.LayoutView(); view.load_layout(sys.argv[1], 0); view.load_layer_props(sys.argv[2]); view.max_hier(); view.zoom_fit(); box = view.active_cellview().cell.dbbox(); view.save_image(sys.argv[3], 1000, round(1000 * box.height() / box.width()))' \
-	  $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
+	$(PYTHON_EXE) -c '$(LAYOUT_PICTURE)' $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@ 1000
+
+doc/img/%_layout.png: build/layout/%.gds
+	$(PYTHON_EXE) -c '$(LAYOUT_PICTURE)' $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@ 800

@@ -385,3 +385,18 @@ C {lab_pin.sym} 1020 4830 0 0 {name=l180 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 4830 0 0 {name=C3 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1560 4800 0 1 {name=l181 lab=VC}
 C {lab_pin.sym} 1560 4860 0 1 {name=l182 lab=VDD}
+T {TUNE LINE PRECHARGE} -120 5000 0 0 0.5 0.5 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 5110 0 0 {name=M36 L=1 W=20 nf=4 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 5080 0 1 {name=l183 lab=SP36}
+C {lab_pin.sym} -20 5110 0 0 {name=l184 lab=BOOST}
+C {lab_pin.sym} 20 5140 0 1 {name=l185 lab=ITUNE}
+C {lab_pin.sym} 20 5110 0 1 {name=l186 lab=VDD}
+T {a quarter of M9 while the replica runs, to charge the loop's tune line in the window} 90 5090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 5110 0 0 {name=R13 W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 5080 0 1 {name=l187 lab=VDD}
+C {lab_pin.sym} 520 5140 0 1 {name=l188 lab=SP36}
+C {lab_pin.sym} 500 5110 0 0 {name=l189 lab=VSS}
+T {R5 x 4} 610 5090 0 0 0.2 0.2 {}

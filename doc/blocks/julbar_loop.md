@@ -41,7 +41,9 @@ I_BASE and the follower tail mirror a base diode fed from julbar_tune's unit cur
 IB_LOOP, because that current spreads 0.80 to 1.27 of its tt value over the corners against 0.64 to
 1.60 for IB_LOOP (see the note on the corner start). The NG_LOOP and NG_TUNE lines are filtered by
 about 4.5 kohm with 4 pF plus the tail gates, about 100 ns, and are shorted by MFL and MFT during
-the FAST window after SLEEP falls, so the tails follow their diodes while the bias wakes. The
+the FAST window after SLEEP falls, so the tails follow their diodes while the bias wakes. During
+that window julbar_tune adds about 37 uA to ITUNE, so that the tune line is charged even where
+ITUNE is only a few microamperes (julbar_tune, tune line precharge). The
 schematic carries no estimated wire loads, because the drawn block brings its own, and C_T and
 C_S were chosen against the extracted loads (see the note on the extracted loop gain).
 

@@ -12,7 +12,7 @@ slope, a clean zero at VTUNE 0.2 V and low output noise.
 | VTUNE | in | 0.2 to 1.2 V, 0.7 V at mid tune; 0 V to VDD does no harm |
 | IB_TUNE | in | 20 uA from julbar_bias into the nmos diode M1 |
 | SLEEP, SLEEP_B | in | sleep control and its complement |
-| ITUNE | out | about 0 uA at 0.2 V, 50 uA at 0.7 V, 100 uA at 1.2 V at tt |
+| ITUNE | out | about 0 uA at 0.2 V, 50 uA at 0.7 V, 100 uA at 1.2 V at tt, and about 37 uA more while FAST is high |
 | IB_BASE | out | two unit currents, 37 uA at tt, the loop's base reference |
 | FAST | out | high during the fast-settle window after SLEEP falls, also used by the loop |
 
@@ -47,6 +47,19 @@ not reach M29. During a window after SLEEP falls (R6 and C2, about 180 ns at tt)
 unit branch (M7, M8, R4, M9, R5) drives PTF through a transmission gate, with 150 uA to slew C1 and
 the gate of M29. M3, in the source of M2, matches the replica's switch M8.
 
+## Tune line precharge
+
+ITUNE feeds the loop's tune diode MDT, whose gate line carries the filter capacitor CFT and the gates
+of the tune tail, about 11 pF in all, and julbar_pdsw holds that line at VSS in sleep. At VTUNE 0.2 V
+ITUNE is only a few microamperes, so after a wake it would take microseconds to charge the line, and
+the tune tail would still be missing from the M_CG current when CLK_OK rises. M36 with R13 mirrors a
+quarter of the replica M9 into ITUNE, two unit currents (about 37 uA at tt), and so charges the line
+within the window. Its gate is BOOST, so it conducts only while the replica runs: when FAST falls, M8
+opens, BOOST rises towards VDD through M9 and M36 turns off. The line then sits above its final
+voltage and falls back through MDT, whose current grows exponentially with the excess, which is much
+faster than ITUNE alone could charge it. M36 is a 1 um device because it needs no matching or low
+noise, and R13 (11.4 squares) gives it the degeneration of M9 scaled by four.
+
 ## Sleep
 
 In sleep M26 opens the drain of M27, M3 and M8 open the native branches, PT, PTF and BOOST go to VDD,
@@ -55,25 +68,27 @@ open source or no VDS in sleep.
 
 ## Results
 
-Schematic, `signoff sim` of benches/tuneconv.sp (julbar_bias for IB_TUNE, VTUNE through 10 kOhm, a
-W 20 um L 2 um nmos diode on ITUNE). settle_ns is SLEEP falling to ITUNE within 5% at VTUNE 0.7 V,
-itune_noise_pa is the ITUNE current noise at 1 MHz from .noise at VTUNE 0.7 V.
+Schematic, benches/tuneconv.sp (julbar_bias for IB_TUNE, VTUNE through 10 kOhm, a W 20 um L 2 um
+nmos diode on ITUNE) by `signoff sim signoff/julbar_core.toml tuneconv --corner C --schematic`. settle_ns is SLEEP falling to ITUNE within 5% at VTUNE 0.7 V, so it also holds the
+precharge current, which stops with the window. itune_noise_pa is the ITUNE current noise at 1 MHz
+from .noise at VTUNE 0.7 V.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| itune_low_ua (0.2 V) | 1.17 | 0.00 | 9.69 |
-| itune_mid_ua (0.7 V) | 48.5 | 34.0 | 63.8 |
-| itune_high_ua (1.2 V) | 95.6 | 77.7 | 116.7 |
-| slope, uA/V | 94.4 | 77.7 | 107 |
-| bow at mid tune, uA | 0.14 | -4.8 | 0.59 |
-| settle_ns | 182 | 242 | 145 |
-| idd_ua at 0.7 V, ITUNE included | 238 | 187 | 302 |
-| idd_sleep_ua | 0.0003 | 0.00002 | 0.068 |
-| itune_noise_pa | 4.58 | 3.88 | 5.38 |
+| itune_low_ua (0.2 V) | 1.17 | 0.00 | 9.78 |
+| itune_mid_ua (0.7 V) | 48.5 | 34.0 | 63.9 |
+| itune_high_ua (1.2 V) | 95.6 | 77.7 | 116.8 |
+| slope, uA/V | 94.4 | 77.7 | 107.0 |
+| bow at mid tune, uA | 0.13 | -4.9 | 0.61 |
+| settle_ns | 185 | 236 | 149 |
+| idd_ua at 0.7 V, ITUNE included | 276 | 217 | 350 |
+| idd_sleep_ua | 0.0005 | 0.00003 | 0.117 |
+| itune_noise_pa | 4.56 | 3.87 | 5.35 |
 
-At ss the zero moves up to about 0.35 V, which is where the bow comes from. Crossings, same bench:
-ss at 85 C gave 1.6, 41.0 and 79.8 uA with settle_ns 254, ff at 1.62 V gave 7.3, 58.9 and 109.6 uA,
-ff at -40 C gave 0.0, 56.3 and 114.7 uA.
+At ss the zero moves up to about 0.35 V, which is where the bow comes from. Crossings, same bench
+with `--at`: ss at 85 C gave 1.6, 40.9 and 79.9 uA with settle_ns 254, ff at 1.62 V gave 7.4, 58.9
+and 109.8 uA (156 ns), ff at -40 C gave 0.0, 56.5 and 114.9 uA (133 ns). At ff and 85 C M36 leaks
+about 50 nA into ITUNE in sleep, about 40% of idd_sleep_ua there.
 
 VTUNE from 0 to VDD, scratch DC sweep on the schematic: ITUNE is monotonic and saturates near 110 uA
 at tt, and VTUNE draws no current. The output holds its current within 2% up to 1.0 V at ss.
@@ -105,6 +120,11 @@ The mirror and pair devices are matched as follows:
 - M2 stands between the two four-finger halves of M7, and R1 between the eight unit strips of R4.
 - M27 and M28 are split into two-finger halves in the order M27 M28 M28 M27.
 
+M36 and R13 need no matching and stand apart, right of M1 and under the mirror array. M36's ring
+joins the array's rings at VDD, its gate takes BOOST from the BOOST line, and its drain reaches the
+ITUNE output on metal4, along a track 2 um above C1 and down past R8. R13 is two 0.35/2 um strips in
+series.
+
 The ports are labelled on metal at the block edge.
 
 | Port | Layer | Edge |
@@ -119,27 +139,28 @@ The ports are labelled on metal at the block edge.
 ## Extracted results
 
 `signoff run signoff/julbar_core.toml` passes the DRC of Magic's full rules and of the PDK's
-KLayout deck with no violation, and LVS matches 50 devices and 9 ports for julbar_tune and 6
+KLayout deck with no violation, and LVS matches 52 devices and 9 ports for julbar_tune and 6
 devices and 8 ports for julbar_pdsw. The figures below come from the extracted layout
-(capacitance only, 1372 fF of wiring) in benches/tuneconv.sp. The configuration's row holds the
+(capacitance only, 1400 fF of wiring) in benches/tuneconv.sp, from that run with M36 and R13
+drawn. The configuration's row holds the
 slope between 70 and 130 uA/V.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| itune_low_ua (0.2 V) | 1.24 | 0.00 | 9.42 |
-| itune_mid_ua (0.7 V) | 48.3 | 34.2 | 63.1 |
-| itune_high_ua (1.2 V) | 95.5 | 77.8 | 116.4 |
-| slope, uA/V | 94.3 | 77.8 | 107.0 |
-| settle_ns | 213 | 289 | 170 |
-| settle_ns, schematic | 183 | 243 | 144 |
+| itune_low_ua (0.2 V) | 1.26 | 0.00 | 9.47 |
+| itune_mid_ua (0.7 V) | 48.4 | 34.0 | 63.1 |
+| itune_high_ua (1.2 V) | 95.5 | 77.7 | 116.4 |
+| slope, uA/V | 94.3 | 77.7 | 107.0 |
+| settle_ns | 218 | 290 | 174 |
+| settle_ns, schematic | 185 | 236 | 149 |
 | idd_ua at 0.7 V | 276 | 217 | 349 |
-| idd_sleep_ua | 0.0005 | 0.0001 | 0.089 |
+| idd_sleep_ua | 0.0006 | 0.0001 | 0.120 |
 | itune_noise_pa | 4.55 | 3.86 | 5.31 |
 
-The static figures agree with the schematic within 1%. The wake is slower by 25 to 46 ns, mostly
-because of the 305 fF of wiring on PTF and 160 fF on BOOST that the fast-settle branch must also
-slew. At ss it is 289 ns against the 300 ns budget for the bias and tune filters, so this margin
-must be watched when the extracted core replaces the schematic in the macro benches.
+The static figures agree with the schematic within 1%. The wake is slower by 25 to 54 ns, mostly
+because of the 306 fF of wiring on PTF and 166 fF on BOOST that the fast-settle branch must also
+slew. At ss it is 290 ns against the 300 ns budget for the bias and tune filters, so this margin
+must be watched.
 
 For julbar_pdsw, benches/pdsw.sp raises SLEEP through 2 kOhm with 20 pF behind 18 kOhm on each
 mirror gate line, 4 pF on VB_CG and 1 pF on PG_VB. On the extracted switches the last node is

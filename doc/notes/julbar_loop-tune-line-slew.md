@@ -40,6 +40,6 @@ the tune tail is still slewing, so the error grows. TANK itself rises with a tim
 ## Fix
 
 julbar_wake counts 64 divided cycles (238 ns) instead of 32 before CLK_OK. The wake time grows by
-about 120 ns, against a 2 us limit. The tune line still slews at small ITUNE (35% low at CLK_OK at
-ff, VTUNE 0.2 V), and the base line at four times the current, which would also halve the base
-line's noise, is not built because it changes both drawn blocks. Both stay open in the design review.
+about 120 ns, against a 2 us limit. The base line at four times the current, which would also halve
+the base line's noise, is not built because it changes both drawn blocks. The slew of the tune line
+at small ITUNE is removed by a precharge current in julbar_tune (note on the tune line precharge).
