@@ -34,6 +34,8 @@ ENTRIES = [
     ("wake_time_tune_high", "Wake time", "VTUNE 1.2 V", EXTRACTED),
     ("wake_time_mismatch", "Wake time, 8 mismatch samples", "tt, VTUNE 0.2 V", EXTRACTED),
     ("wake_amplitude", "TANK amplitude error at CLK_OK", "VTUNE 0.7 V", EXTRACTED),
+    ("wake_settled_amplitude", "TANK amplitude error at CLK_OK",
+     "ss, 1.62 V, 85 C, VTUNE 0.2 V, against a run from the awake operating point", EXTRACTED),
     ("wake_frequency_at_ok", "Frequency error at CLK_OK", "20 cycles after CLK_OK", EXTRACTED),
     ("detector_margin", "Detector margin", "settled TANK over the trip level, VTUNE 0.2 V", EXTRACTED),
     ("device_stress", "Largest M_CG or M_SF terminal voltage", "VTUNE 1.2 V", EXTRACTED),
@@ -119,9 +121,16 @@ def results(rows, values):
         if not points:
             lines.append(f"| {row['name']} | {limit_text(row)} | not measured | | | {bench} |")
             continue
-        by_corner = {where: value for where, value in points if where in CORNERS}
-        samples = [value for where, value in points if where not in CORNERS]
-        cells = [number(by_corner[corner]) if corner in by_corner else "" for corner in CORNERS]
+        # A row with 'at' conditions is judged at a corner and prints as "ss temp=85.0".
+        cells = {corner: "" for corner in CORNERS}
+        samples = []
+        for where, value in points:
+            corner, _, condition = where.partition(" ")
+            if corner in CORNERS and not condition.startswith("sample"):
+                cells[corner] = number(value) + (f" at {condition}" if condition else "")
+            else:
+                samples.append(value)
+        cells = [cells[corner] for corner in CORNERS]
         if samples:
             cells[0] = f"{number(min(samples))} to {number(max(samples))} ({len(samples)} samples)"
         lines.append(f"| {row['name']} | {limit_text(row)} | " + " | ".join(cells) + f" | {bench} |")

@@ -32,6 +32,16 @@ def test_samples_have_no_typical():
     assert "| 0.7 |  | 0.762 | us |" in line
 
 
+def test_results_put_conditions_and_samples_in_their_columns():
+    rows = [{"name": "hot", "figure": "wake_settled.amp_err_db", "max": 1.0, "unit": "dB"},
+            {"name": "spread", "figure": "mismatch.t_ok_us", "max": 2.0, "unit": "us"}]
+    values = {"hot": [("ss temp=85.0", 0.149)],
+              "spread": [("tt sample 1", 0.762), ("tt sample 2", 0.700)]}
+    hot, spread = datasheet.results(rows, values)[2:]
+    assert hot == "| hot | at most 1 dB |  | 0.149 at temp=85.0 |  | wake_settled |"
+    assert spread == "| spread | at most 2 us | 0.7 to 0.762 (2 samples) |  |  | mismatch |"
+
+
 def test_missing_row_is_reported():
     _, missing = datasheet.table({}, {}, "a test run")
     assert "frequency" in missing and "phase_noise_1m" in missing
