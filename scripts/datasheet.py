@@ -42,7 +42,7 @@ ENTRIES = [
     ("no_motional_oscillation", "TANK swing without the motional branch", "end of run", EXTRACTED),
     ("motional_loop_gain", "Small-signal motional loop gain", "VTUNE 0.2 V", EXTRACTED),
     ("static_loop_gain", "Static-path loop gain", "0.5 to 5 GHz, both tune ends", EXTRACTED),
-    ("det_threshold_mismatch", "Detector threshold, 8 mismatch samples", "VREF 1.2 V, TANK peak", SCHEMATIC),
+    ("det_threshold_mismatch", "Detector threshold, 8 mismatch samples", "VREF 1.2 V, TANK peak at the trip on a 0.25 mV/ns ramp", SCHEMATIC),
     ("tune_slope", "Tune converter slope", "VTUNE 0.2 to 1.2 V", EXTRACTED),
     ("bias_startup_time", "Bias start-up", "PD falling to 90% of the reference", SCHEMATIC),
     ("phase_noise_1m", "Phase noise at 1 MHz", "VTUNE 0.7 V", MODEL),

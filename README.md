@@ -38,7 +38,7 @@ design failures met on the way in `doc/notes/`, and the design review in `doc/de
 | VDD, VSS | supply | 1.62 to 1.98 V | |
 | PD | in | CMOS | high puts the macro to sleep |
 | VTUNE | in | 0.2 to 1.2 V | tune input, 0.7 V is mid-range |
-| VREF | in | 1.2 V | detector threshold, about 145 mV peak on TANK at 1.2 V |
+| VREF | in | 1.2 V | detector threshold, a trip amplitude of about 145 mV peak on TANK at 1.2 V on a 0.25 mV/ns ramp, lower on a slower ramp |
 | CLK_OUT | out | | clock to the PLL, held low in sleep |
 | CLK_OK | out | CMOS | high while CLK_OUT is valid |
 | TANK | analog | | L_T (6 nH) to VDD |

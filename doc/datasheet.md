@@ -23,7 +23,7 @@ first and only then are the bias and the tails switched off.
 | VDD, VSS | supply | 1.62 to 1.98 V | |
 | PD | in | CMOS | high puts the macro to sleep |
 | VTUNE | in | 0.2 to 1.2 V | tune input, 0.7 V is mid-range |
-| VREF | in | 1.2 V | detector threshold, about 145 mV peak on TANK |
+| VREF | in | 1.2 V | detector threshold, a trip amplitude of about 145 mV peak on TANK on a 0.25 mV/ns ramp, lower on a slower ramp |
 | CLK_OUT | out | | clock to the PLL, held low in sleep |
 | CLK_OK | out | CMOS | high while CLK_OUT is valid |
 | TANK | analog | | L_T (6 nH, Q 10) to VDD, off the die |
@@ -81,6 +81,9 @@ kit-cell transistors).
 
 Minimum and maximum are taken over tt, ss and ff (or over the mismatch samples), from the clean-clone run of bash .ci/run at commit 7514631.
 <!-- end of characteristics -->
+
+Without the motional branch the loop oscillates on its static path at ff, 1.98 V, -40 C, at VTUNE
+0.7 V and 1.2 V, with DET and CLK_OK high. This case is unmet and stays in signoff/pending.
 
 ## Phase noise
 

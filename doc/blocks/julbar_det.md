@@ -17,11 +17,14 @@ The output stage takes its pull-down from the left side, the side that conducts 
 
 ## Threshold law
 
-DET rises when the peak TANK amplitude passes
+On a TANK amplitude that ramps at 0.25 mV/ns, DET rises when the peak amplitude passes the trip
+amplitude
 
     A_th = 145 mV + 62 mV/V x (VREF - 1.2 V)
 
-at tt and 27 C, for VREF from 1.0 to 1.3 V. We take VREF = 1.2 V as the datasheet value. The slope is 60 mV/V at ss and 66 mV/V at ff. At VREF = 1.4 V DETR reaches 0.64 V at ss and the comparator tail starts to lose headroom at 1.62 V. Its current drops by 10%, though the threshold still follows the law. Below 1.0 V the hold nodes fall under 0.3 V at ss, which we have not simulated.
+at tt and 27 C, for VREF from 1.0 to 1.3 V. The detector lags the ramp, so a slower ramp trips
+lower, and the static threshold, which sets the smallest swing that keeps CLK_OK high, is below
+A_th. We take VREF = 1.2 V as the datasheet value. The slope is 60 mV/V at ss and 66 mV/V at ff. At VREF = 1.4 V DETR reaches 0.64 V at ss and the comparator tail starts to lose headroom at 1.62 V. Its current drops by 10%, though the threshold still follows the law. Below 1.0 V the hold nodes fall under 0.3 V at ss, which we have not simulated.
 
 VREF draws 2.6 uA through the divider while awake and nothing in sleep. A source impedance on VREF moves the threshold only through the law above, so 10 kohm costs about 1.6 mV.
 
@@ -31,7 +34,7 @@ SLEEP turns off the header, pulls DETP, DETR and IB_DET to VSS, and opens the di
 
 ## Results
 
-The det bench drives julbar_det and julbar_cmp together. IB_DET and IB_CMP come from a kit pmos mirror fed by a bench reference, turned off in sleep. VREF comes through 10 kohm. TANK is VDD plus a 2.15 GHz sine through 50 ohm, whose amplitude steps to 0.1 V at 130 ns, ramps at 0.25 mV/ns to 0.2 V, falls to 0 and then ramps at 10 mV/ns to 0.4 V. det_threshold_mv is the amplitude when DET rises on the slow ramp, and det_response_ns is the time from the fast ramp passing that amplitude to DET rising. DET is loaded with 5 fF of MIM capacitance. Figures are from the schematic netlists.
+The det bench drives julbar_det and julbar_cmp together. IB_DET and IB_CMP come from a kit pmos mirror fed by a bench reference, turned off in sleep. VREF comes through 10 kohm. TANK is VDD plus a 2.15 GHz sine through 50 ohm, whose amplitude steps to 0.1 V at 130 ns, ramps at 0.25 mV/ns to 0.2 V, falls to 0 and then ramps at 10 mV/ns to 0.4 V. det_threshold_mv is the trip amplitude on the 0.25 mV/ns ramp, and det_response_ns is the time from the fast ramp passing that amplitude to DET rising. DET is loaded with 5 fF of MIM capacitance. Figures are from the schematic netlists.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -44,6 +47,8 @@ The det bench drives julbar_det and julbar_cmp together. IB_DET and IB_CMP come 
 | tank_load_ff | 11.1 | 11.4 | 10.8 |
 
 The threshold spread over the three corners is 138.9 to 151.7 mV, about 4.5% either side of tt. The same bench at the crossings (schematic) gives 152.4 mV at ss and 85 C, 152.1 mV at ff, 1.62 V and 85 C, and 138.2 mV at ff, 1.98 V and -40 C. At tt it gives 145.8 mV at 1.62 V and 145.3 mV at 1.98 V. The threshold therefore follows temperature (about 0.11 mV/K) and hardly moves with VDD or process.
+
+The trip amplitude on the same ramp against VREF:
 
 | VREF (V) | tt (mV) | ss (mV) | ff (mV) |
 |---|---|---|---|
