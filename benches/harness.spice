@@ -34,7 +34,11 @@ xokload CLK_OK 0 0 VDD VDD CLK_OK_B sky130_fd_sc_hd__inv_1
 * A shorter hold puts a breakpoint every few steps and doubles the run time. The kick starts when PD
 * first falls, because its breakpoints cost 60% more time in the sleep before the wake. ngspice-45
 * does not refresh trrandom on a current source (alone it stays at zero, beside a trrandom voltage
-* source it holds its first sample), so a unit trrandom voltage sets a behavioural current.
-vkick kick_unit 0 dc 0 trrandom(2 200p {pd_fall} 1 0)
-bkick RES_B 0 i={kick_sigma}*v(kick_unit)
+* source it holds its first sample), so a unit trrandom voltage sets a behavioural current. The
+* current flows only while PD is low: in sleep the loop is off, and a live kick there holds the
+* step short after every sample. The samples start 37 ps after PD falls, off the round times of
+* the bench schedules: a sample on another breakpoint stopped the tune bench with a time step too
+* small at its first VTUNE step.
+vkick kick_unit 0 dc 0 trrandom(2 200p {pd_fall+37p} 1 0)
+bkick RES_B 0 i={kick_sigma}*v(kick_unit)*(v(pd_src) < {vsup/2} ? 1 : 0)
 .ends julbar_bench
